@@ -1,0 +1,33 @@
+necora input noise at 40 dB
+.include ip/necora_core.spice
+.include ip/necora.spice
+.param code=82 wide=0
+
+vsup vdd 0 {vdd}
+.include bench/selects.inc
+.include bench/dut.inc
+
+* 200 ohm differential source, common mode from vcm
+ecm srccm 0 vcm 0 1
+vdiff diff 0 dc 0 ac 1
+esrcp srcp srccm diff 0 0.5
+esrcn srcn srccm diff 0 -0.5
+* source resistors kept noiseless so the figure is the amplifier's own
+rsrcp srcp inp 100 noisy=0
+rsrcn srcn inn 100 noisy=0
+
+* sampling loads
+xloadp outp 0 cap_cmim w=36.5u l=36.5u
+xloadn outn 0 cap_cmim w=36.5u l=36.5u
+
+.control
+noise v(outp,outn) vdiff dec 20 100 10k
+setplot noise2
+let vn_in_uv = inoise_total * 1e6
+let vn_out_uv = onoise_total * 1e6
+print vn_in_uv vn_out_uv
+setplot noise1
+let vn_1k_nv = inoise_spectrum[20] * 1e9
+print vn_1k_nv
+.endc
+.end

@@ -1,0 +1,31 @@
+necora idle supply power
+.include ip/necora_core.spice
+.include ip/necora.spice
+.param code=82 wide=0
+
+vsup vdd 0 pwl(0 0 10u {vdd})
+.include bench/selects.inc
+.include bench/dut.inc
+
+* quiet 200 ohm source, common mode from vcm
+ecm srccm 0 vcm 0 1
+rsrcp srccm inp 100
+rsrcn srccm inn 100
+
+* sampling loads
+xloadp outp 0 cap_cmim w=36.5u l=36.5u
+xloadn outn 0 cap_cmim w=36.5u l=36.5u
+
+.option method=gear reltol=1e-4
+.save v(vdd) i(vsup) v(outp) v(outn) v(vcm)
+
+.control
+tran 1u 1.5m
+let idd_ua = 0
+meas tran idd_ua avg i(vsup) from=1.3m to=1.5m
+let idd_ua = -idd_ua * 1e6
+meas tran vdd_v find v(vdd) at=1.5m
+let power_uw = idd_ua * vdd_v
+print idd_ua power_uw
+.endc
+.end

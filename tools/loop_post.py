@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+"""Post-processing of bench/loop.sp: phase margins of the differential and common-mode loops."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from harmonics import RecordError, read_columns  # noqa: E402
+from loopgain import LoopError, loop_gain, phase_margin  # noqa: E402
+
+# record name, figure
+LOOPS = [
+    ("dm_c0_wide", "pm_deg"),
+    ("dm_c0_low", "pm_wrong_low_deg"),
+    ("dm_c82_wide", "pm_wrong_high_deg"),
+    ("dm_c82_low", "pm_c82_deg"),
+    ("cmo_c0_wide", "cm_out_c0_pm_deg"),
+    ("cmo_c82_low", "cm_out_c82_pm_deg"),
+    ("cm1_c0_wide", "cm_s1_c0_pm_deg"),
+    ("cm1_c82_low", "cm_s1_c82_pm_deg"),
+]
+
+
+def measure(folder, name):
+    voltage = read_columns(folder / f"loop_{name}_v.txt", 3)
+    current = read_columns(folder / f"loop_{name}_i.txt", 3)
+    if voltage.shape != current.shape or abs(voltage[:, 0] - current[:, 0]).max() > 1e-6 * voltage[-1, 0]:
+        raise RecordError(f"{name}: the two runs have different frequencies")
+    gain = loop_gain(voltage[:, 1] + 1j * voltage[:, 2], current[:, 1] + 1j * current[:, 2])
+    return phase_margin(voltage[:, 0], gain)
+
+
+def worst_common_mode(margins):
+    """Least margin of the common-mode loops, from {record name: margin}."""
+    common = [margin for name, margin in margins.items() if name.startswith("cm")]
+    if not common:
+        raise LoopError("no common-mode loop measured")
+    return min(common)
+
+
+def main(folder):
+    margins = {}
+    for name, figure in LOOPS:
+        margin, crossing = measure(folder, name)
+        margins[name] = margin
+        print(f"{figure} = {margin:.2f}")
+        print(f"{figure.replace('pm_deg', 'fc_khz')} = {crossing / 1e3:.2f}")
+    print(f"cm_pm_deg = {worst_common_mode(margins):.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(Path(os.environ.get("SIGNOFF_DIR", ".")))
+    except (OSError, RecordError, LoopError) as error:
+        print(f"loop_post: {error}", file=sys.stderr)
+        sys.exit(1)
