@@ -2,7 +2,7 @@ necora_string block bench, tap ratios, steps and bus capacitance
 
 .param common={vdd/2 - 0.1}
 .param drive=0.1
-.param cgate=3p
+.param gate_load=3p
 .options reltol=1e-6 vntol=1e-10
 
 vdd vdd 0 dc {vdd}
@@ -17,18 +17,20 @@ voutput out 0 dc {common - drive} ac 1
 cload out 0 2p
 
 * op-amp input gates
-cgate bus 0 {cgate}
+cgate bus 0 {gate_load}
 
-* bus probe, open at dc
+* bus probe
 * out follows the probe in ac, so that Cf_ln and Cf_w carry no current and the
-* figure holds the switches, the string and the wires only
-vprobe probe 0 dc 0 ac 1
+* figure holds the switch row and its wires. rhold gives the bus a dc level
+* while every select is low and is lifted before the tap ratios.
+vprobe probe 0 dc {common} ac 1
 cprobe probe bus 1
+rhold probe bus 1g
 
-* code 0 at start
-vrange range_drive 0 dc {vdd}
+* every select low at start, for the bus capacitance
+vrange range_drive 0 dc 0
 rrange range_drive wide_range 1k
-vsel0 drive0 0 dc {vdd}
+vsel0 drive0 0 dc 0
 rsel0 drive0 sel0 1k
 vsel1 drive1 0 dc 0
 rsel1 drive1 sel1 1k
@@ -209,8 +211,8 @@ xdut in out bus vcm wide_range vdd 0
 let codes = 83
 let low_range_first = 42
 let probe_hz = 100e3
-let gain_db = vector(83)
-let bus_cap = vector(83)
+* a code whose op point fails keeps 1000 dB and shows up in every figure
+let gain_db = 1000 + 0*vector(83)
 let k = 0
 let high = 0
 let gate_cap = 0
@@ -219,19 +221,32 @@ let drive = 0
 let bus_up = 0
 let in_up = 0
 let out_up = 0
+let bus_cap_ff = 1e6
+let bus_cap_wide_ff = 1e6
 
+* bus capacitance in each range
 op
 let const.high = v(vdd)
 let const.gate_cap = @cgate[capacitance]
 let const.common = v(vcm)
-let const.drive = v(in) - v(vcm)
+let const.drive = @vsource[dc] - v(vcm)
+ac lin 1 $&probe_hz $&probe_hz
+let const.bus_cap_ff = (imag(-i(vprobe))/(2*pi*probe_hz) - gate_cap)*1e15
 destroy all
+alter vrange dc = high
+op
+ac lin 1 $&probe_hz $&probe_hz
+let const.bus_cap_wide_ff = (imag(-i(vprobe))/(2*pi*probe_hz) - gate_cap)*1e15
+destroy all
+
+* tap ratio at every code
+alter rhold = 1e15
 while k < codes
   if k > 0
     let previous = k - 1
     alter vsel$&previous dc = 0
-    alter vsel$&k dc = high
   end
+  alter vsel$&k dc = high
   if k = low_range_first
     alter vrange dc = 0
   end
@@ -250,8 +265,6 @@ while k < codes
   op
   let bus_swing = bus_up - v(bus)
   let const.gain_db[k] = 20*log10((bus_swing - (out_up - v(out)))/((in_up - v(in)) - bus_swing))
-  ac lin 1 $&probe_hz $&probe_hz
-  let const.bus_cap[k] = imag(-i(vprobe))/(2*pi*probe_hz) - gate_cap
   destroy all
   let k = k + 1
 end
@@ -261,13 +274,11 @@ let tap_error_max_db = vecmax(abs(gain_db - ideal_db))
 let steps_db = gain_db[1,82] - gain_db[0,81]
 let step_min_db = vecmin(steps_db)
 let step_max_db = vecmax(steps_db)
-let bus_cap_ff = vecmax(bus_cap)*1e15
-let bus_cap_82_ff = bus_cap[82]*1e15
 print tap_error_max_db
 print step_min_db
 print step_max_db
 print bus_cap_ff
-print bus_cap_82_ff
+print bus_cap_wide_ff
 .endc
 
 .end

@@ -8,9 +8,10 @@ vsup vdd 0 {vdd}
 .include bench/dut.inc
 
 * 200 ohm differential source, common mode from vcm
-* 4.04 mV peak gives 0.8 Vpp at the output after the 100/10k source divider
+* 4.04 mV peak gives 0.8 Vpp at the output after the 100/10k source divider; 2 mV of
+* differential dc, the most the pin table allows from the driving stage, rides under it
 ecm srccm 0 vcm 0 1
-vdiff diff 0 dc 0 ac 1 sin(0 4.04m 1k)
+vdiff diff 0 dc 2m ac 1 sin(2m 4.04m 1k)
 esrcp srcp srccm diff 0 0.5
 esrcn srcn srccm diff 0 -0.5
 rsrcp srcp inp 100

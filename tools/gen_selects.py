@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Write the bench includes that carry 83 select lines: bench/selects.inc and bench/dut.inc."""
 
+import sys
 from pathlib import Path
 
 CODES = 83
@@ -50,11 +51,21 @@ def loop_dut():
     ]
 
 
-def main():
-    (BENCH / "selects.inc").write_text("\n".join(selects()) + "\n")
-    (BENCH / "dut.inc").write_text("\n".join(dut()) + "\n")
-    (BENCH / "loop_dut.inc").write_text("\n".join(loop_dut()) + "\n")
+def main(check):
+    stale = []
+    for name, text in (("selects.inc", selects()), ("dut.inc", dut()), ("loop_dut.inc", loop_dut())):
+        path = BENCH / name
+        content = "\n".join(text) + "\n"
+        if check:
+            if not path.exists() or path.read_text() != content:
+                stale.append(name)
+        else:
+            path.write_text(content)
+    if stale:
+        print(f"gen_selects: out of date: {', '.join(stale)}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main("--check" in sys.argv[1:]))

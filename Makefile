@@ -1,0 +1,29 @@
+CONFIG := signoff/necora.toml
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: all typical test signoff check pending generated
+
+all: typical
+
+# the amplifier at typical: whole-circuit function and noise
+typical:
+	signoff sim $(CONFIG) function --corner $(CORNER)
+	signoff sim $(CONFIG) noise --corner $(CORNER)
+
+# bench includes must match their generator (the string netlist is checked by its tests)
+generated:
+	$(PYTHON) tools/gen_selects.py --check
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+check: generated test
+	$(MAKE) signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status

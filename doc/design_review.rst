@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below was worked as a concrete case
+against the plan's own numbers, and the plan was fixed. A second set of cases,
+found later by reading the plan and the specification, follows the first. No
+limit was eased for any of them.
+
+The covering test is the bench (``bench/NAME.sp``) and the row of
+``signoff/necora.toml`` or of the locked limits that holds its figure. A test
+marked *pending* exists but its row is still on ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Stage-1 tails in triode, and a stage-1 window of only 0.12 V at ff,
+       70 °C, where a V1 sized at typical leaves the nMOS pair in triode.
+     - high
+     - Both tails are saturated current sources. A separate stage-1
+       common-mode loop with triode sense devices holds the V1 common mode at
+       the window centre vwin from the replica.
+     - headroom bench, row ``stack_headroom`` at every corner; crossings
+       record (not yet run).
+   * - DR2
+     - A vcm replica with two current sources in series puts vcm where the
+       difference of two currents sends it, outside the input window.
+     - high
+     - Each replica branch has one current source and one diode; an rppd
+       divider between the diode nodes gives vcm.
+     - headroom bench (``vcm_v``, tail margins); function rows. Headroom
+       under mismatch is not run yet.
+   * - DR3
+     - Half the supply ripple on vcm is turned differential by string
+       mismatch, and a psrr bench with the source common mode tied to vcm
+       would hide it.
+     - high
+     - vcm low-pass at 300 Hz or lower; base segments 2 µm wide or more; the
+       psrr bench holds the source common mode at the dc value of vcm.
+     - psrr bench, locked row ``psrr`` with 16 seeds at every corner.
+   * - DR4
+     - On-chip AC coupling cannot feed the 10 kΩ input at code 82.
+     - high
+     - vcm is brought out and the driving stage holds its output common mode
+       there. The input common-mode requirement is stated with the pins.
+     - function bench (source common mode from vcm, from a supply ramp).
+       Input common-mode sweep not run yet.
+   * - DR5
+     - Triode sensing of the output common mode leaves triode at full swing
+       and makes a 2 kHz common-mode tone.
+     - medium
+     - The output common mode is sensed by rppd resistors against vcm.
+     - thd bench, locked row ``thd``. THD under mismatch at slow_cold is not
+       run yet.
+   * - DR6
+     - Cm1 loads the common-mode loops with about 15 pF per side.
+     - medium
+     - Each common-mode loop is budgeted with that load and measured with
+       the other loops closed.
+     - loop bench, locked row ``cm_phase_margin`` (output and stage-1 loops at
+       codes 0 and 82). Common-mode step record not run yet.
+   * - DR7
+     - Stale charge on Cf_w kicks the output at each range return.
+     - medium
+     - The Cf_w switch sits on the bus side and a pMOS parks the inner plate
+       at vcm while the range is low.
+     - function bench (range change at a tone peak), row ``range_kick``.
+   * - DR8
+     - A wide-range tap with wide_range low loses phase margin.
+     - medium
+     - Cf_ln about 1 pF, Cf_w about 0.6 pF.
+     - loop bench, rows ``pm_wrong_range_low`` and ``pm_wrong_range_high``.
+   * - DR9
+     - The THD budget used the loop gain at 1 kHz instead of at the
+       harmonics.
+     - high
+     - The op-amp's open-loop HD3 at 3 kHz is budgeted at -58 dB.
+     - thd bench, locked row ``thd`` and row ``open_loop_hd3``.
+   * - DR10
+     - No phase margin left for extraction at code 0.
+     - high
+     - The divider is under-compensated on purpose (Cf_ln + Cf_w about
+       1.6 pF), and the schematic is budgeted at 65°.
+     - loop bench, locked row ``phase_margin``; on the extracted core once
+       it is drawn (not yet).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2.1
+     - With no coupling capacitor, a differential dc offset of the driving
+       stage is amplified by 100 at code 82 and can clip the outputs (about
+       3.4 mV of offset uses up the swing at slow_cold).
+     - medium
+     - The pin table states a differential dc limit of ±2 mV at inp and inn,
+       which keeps full swing at 40 dB. The benches apply it.
+     - thd bench (+2 mV at code 82); function bench (+2 mV and -2 mV at
+       code 82).
+   * - R2.2
+     - At low gain the outputs could latch high after a supply dip, and the
+       start-up bench named no code.
+     - medium
+     - The output common-mode loop must overpower stage 2 with V1 at either
+       extreme. Every ramp and the dip are run at codes 0 and 82 with the
+       source common mode from vcm.
+     - startup bench, locked row ``startup``.
