@@ -2,11 +2,11 @@ necora whole amplifier from a supply ramp
 .include ip/necora_core.spice
 .include ip/necora.spice
 
-vsup vdd 0 pwl(0 0 10u {vdd})
+vsup vdd 0 pwl(0 0 1e-05 {vdd})
 
-* select and range drivers from the supply node through 1 kOhm, 1 ns edges;
-* 42 to 41 falls on a tone peak (5.25 ms), unused selects are held low
-bsel0 seldrv0 0 v = v(vdd) * pwl(time, 0, 0, 0.0075, 0, 0.007500001, 1, 0.0095, 1, 0.009500001, 0)
+* select and range drivers through 1 kOhm with 1 ns edges, high level at the rail;
+* 42 to 41 falls on a tone peak (7.25 ms), unused selects are held low
+vsel0 seldrv0 0 pwl(0 0 0.0095 0 0.009500001 {vdd} 0.0115 {vdd} 0.011500001 0)
 rsel0 seldrv0 sel0 1k
 rsel1 sel1 0 1k
 rsel2 sel2 0 1k
@@ -48,9 +48,9 @@ rsel37 sel37 0 1k
 rsel38 sel38 0 1k
 rsel39 sel39 0 1k
 rsel40 sel40 0 1k
-bsel41 seldrv41 0 v = v(vdd) * pwl(time, 0, 0, 0.00525, 0, 0.005250001, 1, 0.0075, 1, 0.007500001, 0)
+vsel41 seldrv41 0 pwl(0 0 0.00725 0 0.007250001 {vdd} 0.0095 {vdd} 0.009500001 0)
 rsel41 seldrv41 sel41 1k
-bsel42 seldrv42 0 v = v(vdd) * pwl(time, 0, 0, 0.003, 0, 0.003000001, 1, 0.00525, 1, 0.005250001, 0)
+vsel42 seldrv42 0 pwl(0 0 0.005 0 0.005000001 {vdd} 0.00725 {vdd} 0.007250001 0)
 rsel42 seldrv42 sel42 1k
 rsel43 sel43 0 1k
 rsel44 sel44 0 1k
@@ -91,16 +91,17 @@ rsel78 sel78 0 1k
 rsel79 sel79 0 1k
 rsel80 sel80 0 1k
 rsel81 sel81 0 1k
-bsel82 seldrv82 0 v = v(vdd) * pwl(time, 0, 1, 0.003, 1, 0.003000001, 0, 0.0095, 0, 0.009500001, 1)
+vsel82 seldrv82 0 pwl(0 0 1e-05 {vdd} 0.005 {vdd} 0.005000001 0 0.0115 0 0.011500001 {vdd})
 rsel82 seldrv82 sel82 1k
-bwide widedrv 0 v = v(vdd) * pwl(time, 0, 0, 0.00525, 0, 0.005250001, 1, 0.0095, 1, 0.009500001, 0)
+vwide widedrv 0 pwl(0 0 0.00725 0 0.007250001 {vdd} 0.0115 {vdd} 0.011500001 0)
 rwide widedrv wide_range 1k
 
-* 200 ohm differential source, common mode from vcm; amplitude and dc offset change
-* at zero crossings: 4.04 mV at code 82 with +2 mV and then -2 mV of offset, 40 mV at
-* codes 42 and 41, 0.4 V at code 0
+* 200 ohm differential source, common mode from vcm; amplitude and dc offset change at zero
+* crossings: 4.04 mV at code 82 over +2 mV and later -2 mV of offset, 40 mV at codes 42 and
+* 41, 0.4 V at code 0 (a B-source pwl extrapolates its last segment, hence the far end point)
 ecm srccm 0 vcm 0 1
-bdiff diff 0 v = pwl(time, 0, 0.002, 0.003, 0.002, 0.003000001, 0, 0.0095, 0, 0.009500001, -0.002) + pwl(time, 0, 0.00404, 0.003, 0.00404, 0.003000001, 0.04, 0.0075, 0.04, 0.007500001, 0.4, 0.0095, 0.4, 0.009500001, 0.00404) * sin(6283.18530718 * time)
+voffset diff tone pwl(0 0.002 0.005 0.002 0.005000001 0 0.0115 0 0.011500001 -0.002)
+btone tone 0 v = pwl(time, 0, 0.00404, 0.005, 0.00404, 0.005000001, 0.04, 0.0095, 0.04, 0.009500001, 0.4, 0.0115, 0.4, 0.011500001, 0.00404, 1, 0.00404) * sin(6283.18530718 * time)
 esrcp srcp srccm diff 0 0.5
 esrcn srcn srccm diff 0 -0.5
 rsrcp srcp inp 100
@@ -119,7 +120,7 @@ xloadn outn 0 cap_cmim w=36.5u l=36.5u
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran 1u 12m 0 1u
+tran 1u 14.5m 0 1u
 let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)
 let ocm = v(outp)/2 + v(outn)/2 - v(vcm)

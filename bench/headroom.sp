@@ -3,7 +3,7 @@ necora stage-1 headroom at the operating point
 .include ip/necora.spice
 .param code=82 wide=0
 
-vsup vdd 0 pwl(0 0 10u {vdd})
+vsup vdd 0 {vdd}
 .include bench/selects.inc
 .include bench/dut.inc
 
@@ -26,9 +26,10 @@ xloadn outn 0 cap_cmim w=36.5u l=36.5u
 .save @n.xdut.xcore.xota.xntail.nsg13_lv_nmos[vds] @n.xdut.xcore.xota.xntail.nsg13_lv_nmos[vdss]
 
 .control
-* operating point taken from a transient, after start-up from the ramp;
-* the pair margins are the distances of V1 to the edges of its window
-tran 1u 1m
+* the operating point must hold through a transient, which a dead self-biased state would
+* leave; the ramp from zero is the startup bench's case, and vcm would need milliseconds
+* there. The pair margins are the distances of V1 to the edges of its window.
+tran 1u 200u
 let last = length(time) - 1
 let margin_ptail = (abs(@n.xdut.xcore.xota.xptail.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xota.xptail.nsg13_lv_pmos[vdss]))[last]
 let margin_pp1 = (abs(@n.xdut.xcore.xota.xpp1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcore.xota.xpp1.nsg13_lv_pmos[vdss]))[last]

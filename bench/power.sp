@@ -21,11 +21,10 @@ xloadn outn 0 cap_cmim w=36.5u l=36.5u
 
 .control
 tran 1u 1.5m
-let idd_ua = 0
-meas tran idd_ua avg i(vsup) from=1.3m to=1.5m
-let idd_ua = -idd_ua * 1e6
-meas tran vdd_v find v(vdd) at=1.5m
-let power_uw = idd_ua * vdd_v
+meas tran supply_current avg i(vsup) from=1.3m to=1.5m
+let idd_ua = -supply_current * 1e6
+meas tran supply_voltage find v(vdd) at=1.5m
+let power_uw = idd_ua * supply_voltage
 print idd_ua power_uw
 .endc
 .end

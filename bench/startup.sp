@@ -57,7 +57,7 @@ foreach code 0 82
       meas tran ocm find ocm_error at=$&at
       let idd_ua = -idd * 1e6
       let ocm_mv = ocm * 1e3
-      let bad = (idd_ua < 20) + (abs(ocm_mv) > 50)
+      let bad = (idd_ua lt 20) + (abs(ocm_mv) gt 50)
       echo "code $code ramp $ramp check at $&at s: idd $&idd_ua uA, output common mode error $&ocm_mv mV"
       let cases = cases + 1
       if bad > 0

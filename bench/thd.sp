@@ -32,8 +32,8 @@ tran 0.5u 4m 0 0.5u
 let vod = v(outp) - v(outn)
 let vbus = v(xdut.vgn) - v(xdut.vgp)
 wrdata thd_tran.txt vod vbus
-meas tran idd_ua avg i(vsup) from=3m to=4m
-let idd_ua = -idd_ua * 1e6
+meas tran supply_current avg i(vsup) from=3m to=4m
+let idd_ua = -supply_current * 1e6
 print idd_ua
 
 * open-loop gain of the op-amp at the third harmonic, for the open-loop HD3

@@ -9,7 +9,7 @@
 + sel70 sel71 sel72 sel73 sel74 sel75 sel76 sel77 sel78 sel79
 + sel80 sel81 sel82
 
-xcore vdd vss vgn vgp outp outn vcm s1cm s1cm necora_core
+xcore vdd vss vgn vgp outp outn vcm s1cm s1cm outp outn necora_core
 
 xstringp inp outp vgp vcm wide_range vdd vss
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9

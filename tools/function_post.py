@@ -15,16 +15,18 @@ FREQUENCY = 1e3
 
 # label, code, window start (s), whole cycles; the schedule is that of bench/function.sp
 WINDOWS = [
-    ("c82_plus", 82, 1.0e-3, 2),
-    ("c42", 42, 4.0e-3, 1),
-    ("c41", 41, 6.0e-3, 1),
-    ("c0", 0, 8.5e-3, 1),
-    ("c82_minus", 82, 10.0e-3, 2),
+    ("c82_plus", 82, 3.0e-3, 2),
+    ("c42", 42, 6.0e-3, 1),
+    ("c41", 41, 8.0e-3, 1),
+    ("c0", 0, 10.5e-3, 1),
+    ("c82_minus", 82, 12.5e-3, 2),
 ]
 
-# 42 to 41 at a tone peak; the kick is read against the settled code-41 tone
-KICK_START = 5.25e-3
-KICK_STOP = 5.75e-3
+# 42 to 41 at a tone peak; the kick is read against the settled code-41 tone from 2 us after
+# the select edge, so the 0.5 dB gain change itself (23 mV at the peak, settled within about
+# 1 us by the loop) is not counted, while a charge-sharing kick settling over tens of us is
+KICK_START = 7.25e-3 + 2e-6
+KICK_STOP = 7.75e-3
 KICK_REFERENCE = "c41"
 
 

@@ -37,11 +37,12 @@ def dut():
 
 
 def loop_dut():
-    """The amplifier as in ip/necora.spice, opened at the outputs and at the stage-1 common-mode loop."""
+    """The amplifier as in ip/necora.spice, opened at the outputs (the common-mode sense taps stay
+    on the loaded side) and in the stage-1 common-mode loop."""
     names = [f"sel{code}" for code in range(CODES)]
     return [
         HEADER,
-        "xcore vdd 0 vgn vgp opa_p opa_n vcm s1o s1i necora_core",
+        "xcore vdd 0 vgn vgp opa_p opa_n vcm s1o s1i outp outn necora_core",
         "xstringp inp outp vgp vcm wide_range vdd 0",
         *wrapped(names),
         "+ necora_string",

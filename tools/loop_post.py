@@ -45,7 +45,7 @@ def main(folder):
         margin, crossing = measure(folder, name)
         margins[name] = margin
         print(f"{figure} = {margin:.2f}")
-        print(f"{figure.replace('pm_deg', 'fc_khz')} = {crossing / 1e3:.2f}")
+        print(f"fc_{name}_khz = {crossing / 1e3:.2f}")
     print(f"cm_pm_deg = {worst_common_mode(margins):.2f}")
 
 
