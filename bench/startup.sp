@@ -2,10 +2,11 @@ necora start-up on supply ramps and after a dip
 .include ip/necora_core.spice
 .include ip/necora.spice
 .param code=0 wide=1
-.param ramp=100n dip=1.2m
+.param ramp=100n dip=3.1m low=0.5
 
-* ramp from zero, then an optional dip to 0.5 V for 10 us
-vsup vdd 0 pwl(0 0 {ramp} {vdd} {dip} {vdd} {dip+1u} 0.5 {dip+11u} 0.5 {dip+12u} {vdd})
+* ramp from zero, then an optional dip for 10 us; the reference keeps running at 0.5 V, so
+* a second dip goes to 0 V and needs the start-up circuit again
+vsup vdd 0 pwl(0 0 {ramp} {vdd} {dip} {vdd} {dip+1u} {low} {dip+11u} {low} {dip+12u} {vdd})
 .include bench/selects.inc
 .include bench/dut.inc
 
@@ -26,7 +27,9 @@ let failed = 0
 let cases = 0
 
 * a case passes when the supply current is up and the output common mode sits at vcm
-* (within 50 mV); a dead reference or outputs latched at a rail fail it
+* (within 50 mV); a dead reference or outputs latched at a rail fail it. Each ramp is checked
+* 3 ms after its end, because vcm settles through its 100 Hz low-pass; each dip (to 0.5 V
+* after the 100 ns ramp, to 0 V after the 10 us ramp) is checked 1 ms after it
 foreach code 0 82
   if $code = 0
     alterparam wide=1
@@ -37,14 +40,19 @@ foreach code 0 82
 
   foreach ramp 100n 10u 1m
     alterparam ramp=$ramp
-    if $ramp = 100n
-      alterparam dip=1.2m
-      let stop = 2.2e-3
-      let at = 1.15e-3
-    else
+    if $ramp = 1m
       alterparam dip=10
-      let stop = 1e-3 + $ramp
+      let stop = 4e-3
       let at = stop
+    else
+      alterparam dip=3.1m
+      let stop = 4.1e-3
+      let at = 3e-3
+    end
+    if $ramp = 10u
+      alterparam low=0
+    else
+      alterparam low=0.5
     end
     reset
     tran 1u $&stop

@@ -1,0 +1,102 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Figures are from
+schematic simulation with the named deck.
+
+Op-amp
+------
+
+Mirror ratio set by finger width
+   Stage 3 drew 56 % more current than planned when 10 µm fingers were
+   mirrored from a 4 µm diode, because the threshold depends on finger
+   width. Every mirror now uses its diode's finger width.
+
+Stage-1 output common mode 90 mV low at typical
+   The stage-1 common-mode sense device saw 0.5 V more drain voltage than
+   its reference diode and gave 15 % more current. A cascode gated by vwin,
+   L of 8 µm or more in that loop and a drop device on the reference brought
+   the error to -13 mV.
+
+Negative phase margin at code 0
+   With Cm1 at 12 pF, gm2 of 27 µS and Cm2 at 1 pF, the feedforward through
+   Cm1 made a zero pair near 3 MHz. Stage 2 was doubled to 2 µA per side and
+   Cm2 raised to 2 pF.
+
+Nulling resistor of 1/gm3
+   A 7.8 kΩ nulling resistor put its zero at 1.7 MHz and flattened the gain
+   into the inner poles (-14° of margin). It was cut to 2.6 kΩ.
+
+Open-loop bias in a scratch bench
+   A 1 TΩ dc feedback resistor times about 0.1 nA of gate leakage moved the
+   inputs by more than 0.2 V. The bench uses 1 MΩ with 1 F.
+
+Bias and vcm
+------------
+
+nMOS mirror error with drain voltage
+   The kit's nMOS copied 23 % more current at 0.7 V drain than at 0.2 V,
+   even at L = 8 µm. The nMOS core and outputs are cascoded.
+
+Supply sensitivity of the reference
+   Drain-voltage mismatch of the pMOS core gave 5 %/V. Wide-swing pMOS
+   cascodes brought it to 1 to 2.4 %/V.
+
+Ripple through the start-up gate
+   A start-up pull-up gated from the core coupled supply ripple into the
+   reference (10 %/V at 10 kHz). Its gate is tied to vss and it is two long
+   devices in series.
+
+vcm low by the body effect of the nMOS pair
+   Grounded replica diodes left vcm 12 mV to 23 mV below the equal-headroom
+   point, because the real nMOS pair sits near 0.3 V and carries body effect.
+   The divider tap sits at 11/21 from the nMOS node instead of the middle.
+
+A dip to 0.5 V does not test the start-up
+   The reference keeps running at 0.5 V, so that dip never needs the start-up
+   circuit. The block bench also dips to 0 V.
+
+Gain string
+-----------
+
+Leakage read as ratio error
+   One dc point per code read the offset of the floating bus as a ratio
+   error of up to 0.0076 dB. The block bench drives the string both ways and
+   takes the difference.
+
+Bus capacitance through the on switch
+   With one switch on, the measurement took in the whole string's
+   capacitance (1.07 pF at code 82). It is taken with every select low.
+
+Switch width
+   A constant on-resistance share of 2.7 % for every switch needed 755 µm of
+   width. The share grows with the tap resistance, capped at 10 %, which
+   gives 427.5 µm.
+
+Benches
+-------
+
+Selects driven by behavioural sources
+   The function bench stopped with a time step too small at the 42 to 41
+   range change, because behavioural sources with a pwl of time give the
+   simulator no breakpoints at the 1 ns edges. Selects and the range pin are
+   driven by PWL voltage sources.
+
+Extrapolated tone amplitude
+   A behavioural pwl extrapolates its last segment, so the tone amplitude of
+   the function bench ran away after its last step. The pwl ends on a far
+   point with the same value.
+
+Gain step counted as a kick
+   The first range-kick figure (22.6 mV at tt) was the 0.5 dB gain step at
+   the tone peak itself, read from the sample before the select edge. The
+   kick is read from 2 µs after the edge.
+
+Measure names printed as figures
+   ngspice prints every ``meas`` result as ``name = value``, so a measure and
+   a derived figure of the same name gave two values for one figure. Measures
+   carry names of their own.
+
+Comparisons in control scripts
+   ``<`` and ``>`` inside ``let`` are read as redirections. The start-up
+   bench uses ``lt`` and ``gt``.
