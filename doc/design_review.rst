@@ -113,8 +113,8 @@ Second review
      - medium
      - The pin table states a differential dc limit of ±2 mV at inp and inn,
        which keeps full swing at 40 dB. The benches apply it.
-     - thd bench (+2 mV at code 82); function bench (+2 mV and -2 mV at
-       code 82).
+     - thd bench and function bench, each with +2 mV and with -2 mV at
+       code 82.
    * - R2.2
      - At low gain the outputs could latch high after a supply dip, and the
        start-up bench named no code.

@@ -84,3 +84,13 @@ def test_garbled_and_short_files_fail():
 def test_missing_file_fails():
     with pytest.raises(OSError):
         harmonics.read_columns(CASES / "no_such_record.txt", 3)
+
+
+def test_worst_of_the_two_offsets_in_either_order():
+    import thd_post
+
+    low = {"thd_db": -90.0, "hd3_db": -100.0, "ol_hd3_db": -70.0, "vout_pp_v": 0.80}
+    high = {"thd_db": -80.0, "hd3_db": -105.0, "ol_hd3_db": -75.0, "vout_pp_v": 0.79}
+    for order in ([low, high], [high, low]):
+        result = thd_post.worst(order)
+        assert result == {"thd_db": -80.0, "hd3_db": -100.0, "ol_hd3_db": -70.0, "vout_pp_v": 0.79}

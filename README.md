@@ -93,7 +93,7 @@ rated swing.
 |---|---|---|
 | function | whole amplifier from a supply ramp, 1 kHz tone at codes 82, 42, 41, 0 and 82, range change at a tone peak, ±2 mV input dc at code 82 | gain_error_db, range_kick_mv |
 | noise | .noise at code 82, noiseless 200 Ω source | vn_in_uv |
-| thd | 1 kHz, 0.8 Vpp differential output at code 82 with +2 mV input dc | thd_db, ol_hd3_db |
+| thd | 1 kHz, 0.8 Vpp differential output at code 82, once with +2 mV and once with -2 mV of input dc | thd_db, ol_hd3_db |
 | steps | 1 kHz AC point at each of the 83 codes | step_min_db, step_max_db |
 | psrr | ripple on vdd and the select high level, source common mode fixed | psrr_db, psrr_2m56_db |
 | loop | Tian's injection at the outputs (differential and common mode) and in the stage-1 common-mode loop, codes 0 and 82 in both ranges | pm_deg, cm_pm_deg, pm_wrong_low_deg, pm_wrong_high_deg |
