@@ -27,6 +27,25 @@ Nulling resistor of 1/gm3
    A 7.8 kΩ nulling resistor put its zero at 1.7 MHz and flattened the gain
    into the inner poles (-14° of margin). It was cut to 2.6 kΩ.
 
+Stage-1 common-mode loop at 37°
+   The 1 µm by 60 µm triode sense devices put a right-half-plane zero near
+   300 kHz, because their gate capacitance pushes V1 into the sense node
+   against the sign of their small gm. The zero scales with 1/L², so sense
+   and reference are 0.3 µm by 18 µm, which moves it near 3 MHz (65° at tt
+   from the loop bench).
+
+Differential gain margin of 2 dB
+   The nested Miller zeros lift the loop gain to about β·gm1/gm3 at the
+   stage-2 and stage-3 pole pair. gm3 was raised from 244 µS to 400 µS and
+   the nulling resistor set to 1.3 kΩ, which gives 6.1 dB to 7.2 dB at code 0
+   over the corners. Raising gm2 instead made it worse, since the damping of
+   that pole pair scales with gm3 - gm2.
+
+pMOS tail below 3 MΩ
+   Channel-length modulation at 12 µA left the tail near 2 MΩ. The tail and
+   its mirror are 24 µm long, which gives 3.1 MΩ at tt, but only 2.0 MΩ to
+   2.7 MΩ at the slow corners, where 0.26 V is left across it.
+
 Open-loop bias in a scratch bench
    A 1 TΩ dc feedback resistor times about 0.1 nA of gate leakage moved the
    inputs by more than 0.2 V. The bench uses 1 MΩ with 1 F.
