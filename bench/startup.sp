@@ -2,11 +2,17 @@ necora start-up on supply ramps and after a dip
 .include ip/necora_core.spice
 .include ip/necora.spice
 .param code=0 wide=1
-.param ramp=100n dip=3.1m low=0.5
+.param ramp=100n dip=3.1m low=0.5 zero_state=0
 
 * ramp from zero, then an optional dip for 10 us; the reference keeps running at 0.5 V, so
 * a second dip goes to 0 V and needs the start-up circuit again
-vsup vdd 0 pwl(0 0 {ramp} {vdd} {dip} {vdd} {dip+1u} {low} {dip+11u} {low} {dip+12u} {vdd})
+vsup vdd 0 pwl(0 {zero_state*vdd} {ramp} {vdd} {dip} {vdd} {dip+1u} {low} {dip+11u} {low} {dip+12u} {vdd})
+
+* the reference's own zero-current state: pMOS gates at the rail, nMOS gates at ground.
+* With the supply up from the start (zero_state = 1) the run begins in that state and only
+* the start-up circuit can leave it; from a ramp the values match the unpowered circuit.
+.ic v(xdut.xcore.xbias.pb)={zero_state*vdd} v(xdut.xcore.xbias.pcas)={zero_state*vdd}
++ v(xdut.xcore.xbias.nb)=0 v(xdut.xcore.xbias.nbc)=0
 .include bench/selects.inc
 .include bench/dut.inc
 
@@ -20,16 +26,18 @@ xloadp outp 0 cap_cmim w=36.5u l=36.5u
 xloadn outn 0 cap_cmim w=36.5u l=36.5u
 
 .option method=gear reltol=1e-4
-.save v(vdd) i(vsup) v(outp) v(outn) v(vcm)
+.save v(vdd) i(vsup) v(outp) v(outn) v(vcm) v(xdut.xcore.xbias.start)
 
 .control
 let failed = 0
 let cases = 0
 
-* a case passes when the supply current is up and the output common mode sits at vcm
-* (within 50 mV); a dead reference or outputs latched at a rail fail it. Each ramp is checked
-* 3 ms after its end, because vcm settles through its 100 Hz low-pass; each dip (to 0.5 V
-* after the 100 ns ramp, to 0 V after the 10 us ramp) is checked 1 ms after it
+* A full check passes when the supply current is up, the start-up circuit has let go and the
+* output common mode sits at vcm (within 50 mV); a dead reference, a start-up left on or
+* outputs latched at a rail fail it. It comes 3 ms after a ramp or the zero-current start,
+* because vcm settles through its 100 Hz low-pass, and 1 ms after a dip. A bias check 200 us
+* after the ramp, start or dip asks only for the supply current and the released start-up:
+* the reference must not wait for leakage to start.
 foreach code 0 82
   if $code = 0
     alterparam wide=1
@@ -38,44 +46,61 @@ foreach code 0 82
   end
   alterparam code=$code
 
-  foreach ramp 100n 10u 1m
-    alterparam ramp=$ramp
-    if $ramp = 1m
-      alterparam dip=10
-      let stop = 4e-3
-      let at = stop
-    else
-      alterparam dip=3.1m
-      let stop = 4.1e-3
-      let at = 3e-3
-    end
-    if $ramp = 10u
+  * start 1: 100 ns ramp and a dip to 0.5 V, 2: 10 us ramp and a dip to 0 V, 3: 1 ms ramp,
+  * 4: supply up from the start with the reference in its zero-current state
+  foreach start 1 2 3 4
+    alterparam zero_state=0
+    alterparam ramp=100n
+    alterparam low=0.5
+    alterparam dip=3.1m
+    if $start = 2
+      alterparam ramp=10u
       alterparam low=0
-    else
-      alterparam low=0.5
+    end
+    if $start = 3
+      alterparam ramp=1m
+      alterparam dip=10
+    end
+    if $start = 4
+      alterparam zero_state=1
+      alterparam dip=10
     end
     reset
-    tran 1u $&stop
+    if $start = 3
+      tran 1u 4m
+      compose times values 1.2e-3 4e-3
+      compose full values 0 1
+    end
+    if $start = 4
+      tran 1u 3m
+      compose times values 0.2e-3 3e-3
+      compose full values 0 1
+    end
+    if $start < 3
+      tran 1u 4.1m
+      compose times values 0.2e-3 3e-3 3.3e-3 4.1e-3
+      compose full values 0 1 0 1
+    end
     let ocm_error = v(outp)/2 + v(outn)/2 - v(vcm)
-    while at <= stop
-      let from = at - 50e-6
+    let index = 0
+    while index < length(times)
+      let at = times[index]
+      let from = at - 20e-6
       let idd = 0
       let ocm = 1
+      let start_v = 1
       meas tran idd avg i(vsup) from=$&from to=$&at
       meas tran ocm find ocm_error at=$&at
+      meas tran start_v find v(xdut.xcore.xbias.start) at=$&at
       let idd_ua = -idd * 1e6
       let ocm_mv = ocm * 1e3
-      let bad = (idd_ua lt 20) + (abs(ocm_mv) gt 50)
-      echo "code $code ramp $ramp check at $&at s: idd $&idd_ua uA, output common mode error $&ocm_mv mV"
+      let bad = (idd_ua lt 20) + (start_v gt 0.3) + full[index] * (abs(ocm_mv) gt 50)
+      echo "code $code start $start check at $&at s: idd $&idd_ua uA, output common mode error $&ocm_mv mV, start-up node $&start_v V, failed $&bad"
       let cases = cases + 1
       if bad > 0
         let failed = failed + 1
       end
-      if at < stop
-        let at = stop
-      else
-        let at = stop + 1
-      end
+      let index = index + 1
     end
     destroy all
   end

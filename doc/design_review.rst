@@ -120,6 +120,7 @@ Second review
        start-up bench named no code.
      - medium
      - The output common-mode loop must overpower stage 2 with V1 at either
-       extreme. Every ramp and the dip are run at codes 0 and 82 with the
-       source common mode from vcm.
+       extreme (bleed devices let it pull the stage-2 outputs down with the
+       pair off). Every ramp, both dips and the zero-current start are run at
+       codes 0 and 82 with the source common mode from vcm.
      - startup bench, locked row ``startup``.

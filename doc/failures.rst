@@ -116,6 +116,14 @@ Measure names printed as figures
    a derived figure of the same name gave two values for one figure. Measures
    carry names of their own.
 
+Start-up fault not seen
+   The first start-up bench passed with the start-up circuit disabled,
+   because the reference also leaves its zero-current state through leakage,
+   within 1 ms to 3 ms at slow_cold. The bench now also starts with the
+   supply up and the reference held in that state, and asks for the bias
+   within 200 µs of every ramp, start and dip, and for the start-up node to
+   have let go.
+
 Comparisons in control scripts
    ``<`` and ``>`` inside ``let`` are read as redirections. The start-up
    bench uses ``lt`` and ``gt``.

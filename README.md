@@ -97,6 +97,6 @@ rated swing.
 | steps | 1 kHz AC point at each of the 83 codes | step_min_db, step_max_db |
 | psrr | ripple on vdd and the select high level, source common mode fixed | psrr_db, psrr_2m56_db |
 | loop | Tian's injection at the outputs (differential and common mode) and in the stage-1 common-mode loop, codes 0 and 82 in both ranges | pm_deg, cm_pm_deg, pm_wrong_low_deg, pm_wrong_high_deg |
-| startup | supply ramps of 100 ns, 10 µs and 1 ms and a dip to 0.5 V, codes 0 and 82 | ramps_failed |
+| startup | supply ramps of 100 ns, 10 µs and 1 ms, dips to 0.5 V and to 0 V, and a start from the reference's zero-current state, at codes 0 and 82; bias up within 200 µs, outputs settled within 3 ms | ramps_failed |
 | power | idle supply current after start-up | power_uw |
 | headroom | operating point held through a transient | stack_margin_min_v, v1_offset_mv |
