@@ -35,7 +35,7 @@ let cases = 0
 * A full check passes when the supply current is up, the start-up circuit has let go and the
 * output common mode sits at vcm (within 50 mV); a dead reference, a start-up left on or
 * outputs latched at a rail fail it. It comes 3 ms after a ramp or the zero-current start,
-* because vcm settles through its 100 Hz low-pass, and 1 ms after a dip. A bias check 200 us
+* because vcm settles through its low-pass (about 130 Hz), and 1 ms after a dip. A bias check 200 us
 * after the ramp, start or dip asks only for the supply current and the released start-up:
 * the reference must not wait for leakage to start.
 foreach code 0 82

@@ -124,6 +124,16 @@ Start-up fault not seen
    within 200 µs of every ramp, start and dip, and for the start-up node to
    have let go.
 
+Slow operating points in the steps bench
+   Every code's operating point started from zero and needed dynamic gmin
+   stepping, about 2 s each, so the steps bench took 2.5 to 5.5 minutes a
+   sample and most of the sign-off run. The benches that repeat operating
+   points include ``bench/nodeset.inc``, guesses written by
+   ``tools/gen_nodeset.py`` from one operating point at tt, which brought a
+   sample to about 14 s. The tighter tolerance then set in that bench moved
+   the largest gain error at tt from 0.0226 dB to 0.0194 dB, the value that
+   a cold start also gives at that tolerance.
+
 Comparisons in control scripts
    ``<`` and ``>`` inside ``let`` are read as redirections. The start-up
    bench uses ``lt`` and ``gt``.
