@@ -2,7 +2,7 @@ CONFIG := signoff/necora.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all typical test signoff check pending generated nodeset
+.PHONY: all typical test signoff check pending generated
 
 all: typical
 
@@ -14,11 +14,6 @@ typical:
 # bench includes must match their generator (the string netlist is checked by its tests)
 generated:
 	$(PYTHON) tools/gen_selects.py --check
-
-# operating-point guesses for the benches that repeat operating points; rerun after a
-# design change (stale guesses only cost simulation time)
-nodeset:
-	$(PYTHON) tools/gen_nodeset.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -6,7 +6,6 @@ necora stage-1 headroom at the operating point
 vsup vdd 0 {vdd}
 .include bench/selects.inc
 .include bench/dut.inc
-.include bench/nodeset.inc
 
 * quiet 200 ohm source, common mode from vcm
 ecm srccm 0 vcm 0 1

@@ -6,7 +6,6 @@ necora input noise at 40 dB
 vsup vdd 0 {vdd}
 .include bench/selects.inc
 .include bench/dut.inc
-.include bench/nodeset.inc
 
 * 200 ohm differential source, common mode from vcm
 ecm srccm 0 vcm 0 1

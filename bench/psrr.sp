@@ -7,7 +7,6 @@ necora supply rejection at 40 dB
 vsup vdd 0 dc {vdd} ac 1
 .include bench/selects.inc
 .include bench/dut.inc
-.include bench/nodeset.inc
 
 * source common mode held at the dc value of vcm: the bench low-pass keeps the ripple on
 * vcm away from the source, as a driving stage with its own quiet reference would

@@ -6,7 +6,6 @@ necora gain at every code
 vsup vdd 0 {vdd}
 .include bench/selects.inc
 .include bench/dut.inc
-.include bench/nodeset.inc
 .option reltol=1e-5 vntol=1e-8
 
 * 200 ohm differential source, common mode from vcm

@@ -6,7 +6,6 @@ necora distortion at 1 kHz and 40 dB
 vsup vdd 0 {vdd}
 .include bench/selects.inc
 .include bench/dut.inc
-.include bench/nodeset.inc
 
 * 200 ohm differential source, common mode from vcm
 * 4.04 mV peak gives 0.8 Vpp at the output after the 100/10k source divider; 2 mV of

@@ -125,14 +125,16 @@ Start-up fault not seen
    have let go.
 
 Slow operating points in the steps bench
-   Every code's operating point started from zero and needed dynamic gmin
-   stepping, about 2 s each, so the steps bench took 2.5 to 5.5 minutes a
-   sample and most of the sign-off run. The benches that repeat operating
-   points include ``bench/nodeset.inc``, guesses written by
-   ``tools/gen_nodeset.py`` from one operating point at tt, which brought a
-   sample to about 14 s. The tighter tolerance then set in that bench moved
-   the largest gain error at tt from 0.0226 dB to 0.0194 dB, the value that
-   a cold start also gives at that tolerance.
+   Every code's operating point starts from zero and needs dynamic gmin
+   stepping, about 2 s each, so the steps bench takes 2.5 to 5.5 minutes a
+   sample and most of the sign-off run. Operating-point guesses (.nodeset)
+   taken from one tt operating point cut a sample to about 14 s, but at
+   slow_cold they sent some codes of 8 of the 10 samples past gmin and
+   source stepping into ngspice's transient fallback, which settled in a
+   wrong state (gains near -60 dB). The guesses were dropped. The bench keeps
+   a tighter tolerance (reltol 1e-5), which moved the largest gain error at
+   tt from 0.0226 dB to 0.0194 dB, the value that the guessed start also
+   gave there.
 
 Comparisons in control scripts
    ``<`` and ``>`` inside ``let`` are read as redirections. The start-up

@@ -55,7 +55,6 @@ Typical is the worst value at tt over its mismatch samples.
 | `make` | runs the whole amplifier at typical (function and noise benches through `signoff sim`) and prints its figures |
 | `make check` | the test command: generated includes up to date, pytest, `signoff run signoff/necora.toml`, then the pending list |
 | `signoff sim signoff/necora.toml BENCH --corner CORNER` | one bench at one corner while designing |
-| `make nodeset` | rewrites `bench/nodeset.inc`, the operating-point guesses that the steps, psrr, noise, thd and headroom benches start from, after a design change |
 
 Tools: ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, python3 with numpy
 and pytest, GNU make, and `signoff`. `.ci/run` installs make, ngspice (when
