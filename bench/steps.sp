@@ -6,7 +6,6 @@ necora gain at every code
 vsup vdd 0 {vdd}
 .include bench/selects.inc
 .include bench/dut.inc
-.option reltol=1e-5 vntol=1e-8
 
 * 200 ohm differential source, common mode from vcm
 ecm srccm 0 vcm 0 1

@@ -127,14 +127,16 @@ Start-up fault not seen
 Slow operating points in the steps bench
    Every code's operating point starts from zero and needs dynamic gmin
    stepping, about 2 s each, so the steps bench takes 2.5 to 5.5 minutes a
-   sample and most of the sign-off run. Operating-point guesses (.nodeset)
-   taken from one tt operating point cut a sample to about 14 s, but at
-   slow_cold they sent some codes of 8 of the 10 samples past gmin and
-   source stepping into ngspice's transient fallback, which settled in a
-   wrong state (gains near -60 dB). The guesses were dropped. The bench keeps
-   a tighter tolerance (reltol 1e-5), which moved the largest gain error at
-   tt from 0.0226 dB to 0.0194 dB, the value that the guessed start also
-   gave there.
+   sample and most of the sign-off run. Two attempts to shorten or sharpen
+   it failed at slow_cold and were dropped. Operating-point guesses
+   (.nodeset) from one tt operating point cut a sample to about 14 s, but
+   sent some codes of 8 of the 10 slow_cold samples past gmin and source
+   stepping into ngspice's transient fallback, which settled in a wrong
+   state (gains near -60 dB). A tighter tolerance (reltol 1e-5, vntol 1e-8)
+   left 8 of the 10 slow_cold samples with no operating point at all. At tt
+   that tolerance moved the largest gain error from 0.0226 dB to 0.0194 dB,
+   so the default tolerance costs about 0.003 dB of accuracy in the gains,
+   and less in the steps between them.
 
 Comparisons in control scripts
    ``<`` and ``>`` inside ``let`` are read as redirections. The start-up
