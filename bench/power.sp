@@ -20,10 +20,11 @@ xloadn outn 0 cap_cmim w=36.5u l=36.5u
 .save v(vdd) i(vsup) v(outp) v(outn) v(vcm)
 
 .control
-tran 1u 1.5m
-meas tran supply_current avg i(vsup) from=1.3m to=1.5m
+* idle current once vcm has settled through its low-pass, as the start-up bench asks
+tran 1u 3m
+meas tran supply_current avg i(vsup) from=2.8m to=3m
 let idd_ua = -supply_current * 1e6
-meas tran supply_voltage find v(vdd) at=1.5m
+meas tran supply_voltage find v(vdd) at=3m
 let power_uw = idd_ua * supply_voltage
 print idd_ua power_uw
 .endc

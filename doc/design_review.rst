@@ -38,8 +38,9 @@ First review
      - high
      - Each replica branch has one current source and one diode; an rppd
        divider between the diode nodes gives vcm.
-     - headroom bench (``vcm_v``, tail margins); function rows. Headroom
-       under mismatch is not run yet.
+     - headroom bench (``vcm_v``, tail margins), rows ``stack_headroom``
+       and ``stack_headroom_mismatch`` (10 seeds at slow_cold); function
+       rows.
    * - DR3
      - Half the supply ripple on vcm is turned differential by string
        mismatch, and a psrr bench with the source common mode tied to vcm

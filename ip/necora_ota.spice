@@ -5,7 +5,7 @@ xbn ibn ibn vss vss sg13_lv_nmos w=4u l=4u ng=1              $ 1 uA unit, modera
 xbp ibp ibp vdd vdd sg13_lv_pmos w=24u l=24u ng=6            $ 1 uA, the tail's length and finger
 
 * stage 1, complementary pair on one current
-xptail sp ibp vdd vdd sg13_lv_pmos w=288u l=24u ng=72        $ 12 uA, 24 um long for 3 Mohm at 10 kHz
+xptail sp ibp vdd vdd sg13_lv_pmos w=288u l=24u ng=72        $ 12 uA, 24 um long, 3.1 Mohm at 10 kHz at tt
 xpp1 v1n vip sp sp sg13_lv_pmos w=112u l=2.3u ng=8           $ fixed by the vcm replica
 xpp2 v1p vin sp sp sg13_lv_pmos w=112u l=2.3u ng=8
 xnp1 v1n vip sn vss sg13_lv_nmos w=112u l=2.3u ng=8          $ fixed by the vcm replica
