@@ -74,6 +74,46 @@ ac dec 20 10 1g
 wrdata loop_cm1_c0_wide_i.txt i(vinj1)
 alter iinj1 acmag=0
 
+* code 20, inside the wide range
+alterparam code=20
+alterparam wide=1
+reset
+
+alter vinjp acmag=1
+alter vinjn acmag=1
+alter vinjn acphase=180
+ac dec 20 10 1g
+wrdata loop_dm_c20_wide_v.txt v(opa_p)
+alter vinjp acmag=0
+alter vinjn acmag=0
+alter iinjp acmag=1
+alter iinjn acmag=1
+alter iinjn acphase=180
+ac dec 20 10 1g
+wrdata loop_dm_c20_wide_i.txt i(vinjp)
+alter iinjp acmag=0
+alter iinjn acmag=0
+
+* code 41, inside the wide range
+alterparam code=41
+alterparam wide=1
+reset
+
+alter vinjp acmag=1
+alter vinjn acmag=1
+alter vinjn acphase=180
+ac dec 20 10 1g
+wrdata loop_dm_c41_wide_v.txt v(opa_p)
+alter vinjp acmag=0
+alter vinjn acmag=0
+alter iinjp acmag=1
+alter iinjn acmag=1
+alter iinjn acphase=180
+ac dec 20 10 1g
+wrdata loop_dm_c41_wide_i.txt i(vinjp)
+alter iinjp acmag=0
+alter iinjn acmag=0
+
 * code 0 with the range pin low, a state the decoder can produce by mistake
 alterparam code=0
 alterparam wide=0

@@ -9,7 +9,7 @@ import pytest
 
 import loop_post
 from harmonics import read_columns
-from loopgain import LoopError, loop_gain, phase_margin
+from loopgain import LoopError, gain_margin, loop_gain, phase_margin
 
 CASES = Path(__file__).parent / "cases"
 
@@ -63,12 +63,49 @@ def test_loop_without_crossing_or_gain_fails():
         phase_margin(frequency[:-1], two_pole(frequency, 1e4, 100.0, 2e6))
 
 
+def test_gain_margin_of_a_three_pole_loop():
+    # the double pole at 1 MHz turns the phase through -180 degrees at 1 MHz, where |T| is 1/2
+    frequency = np.logspace(0, 9, 361)
+    gain = 1e4 / ((1 + 1j * frequency / 100.0) * (1 + 1j * frequency / 1e6) ** 2)
+    margin, crossing = gain_margin(frequency, gain)
+    assert margin == pytest.approx(20 * math.log10(2), abs=0.05)
+    assert crossing == pytest.approx(1e6, rel=0.01)
+
+
+def test_least_gain_margin_is_taken_in_either_order():
+    frequency = np.array([1, 10, 100, 1000, 1e4])
+    phase = np.exp(1j * np.radians([0, -150, -210, -150, -210]))
+    least_first = np.array([100, 0.5, 0.1, 0.05, 0.01]) * phase
+    least_last = np.array([100, 0.02, 0.01, 0.5, 0.1]) * phase
+    margin, crossing = gain_margin(frequency, least_first)
+    assert margin == pytest.approx(-20 * math.log10(math.sqrt(0.5 * 0.1)), abs=1e-6)
+    assert crossing == pytest.approx(math.sqrt(10 * 100))
+    margin, crossing = gain_margin(frequency, least_last)
+    assert margin == pytest.approx(-20 * math.log10(math.sqrt(0.5 * 0.1)), abs=1e-6)
+    assert crossing == pytest.approx(math.sqrt(1000 * 1e4))
+
+
+def test_loop_without_phase_crossing_fails():
+    frequency = np.logspace(0, 9, 91)
+    with pytest.raises(LoopError):
+        gain_margin(frequency, two_pole(frequency, 1e4, 100.0, 2e6))
+    with pytest.raises(LoopError):
+        gain_margin(frequency, -two_pole(frequency, 1e4, 100.0, 2e6))
+
+
 def test_worst_common_mode_loop_in_either_order():
     assert loop_post.worst_common_mode({"dm_c0_wide": 30.0, "cmo_c0_wide": 61.0, "cm1_c0_wide": 52.0}) == 52.0
     assert loop_post.worst_common_mode({"cm1_c0_wide": 52.0, "cmo_c0_wide": 61.0, "dm_c0_wide": 30.0}) == 52.0
     assert loop_post.worst_common_mode({"cmo_c82_low": 48.0, "cm1_c82_low": 70.0}) == 48.0
     with pytest.raises(LoopError):
         loop_post.worst_common_mode({"dm_c0_wide": 60.0})
+
+
+def test_worst_differential_loop_in_either_order():
+    assert loop_post.worst_differential({"dm_c0_wide": 6.5, "dm_c41_wide": 5.9, "cm1_c0_wide": 3.0}) == 5.9
+    assert loop_post.worst_differential({"cm1_c0_wide": 3.0, "dm_c41_wide": 7.5, "dm_c0_wide": 6.5}) == 6.5
+    with pytest.raises(LoopError):
+        loop_post.worst_differential({"cmo_c0_wide": 12.0})
 
 
 def test_injection_in_ngspice_gives_the_known_loop_gain(tmp_path):

@@ -48,6 +48,7 @@ MIM_AREA_FF_UM2 = 1.5
 MIM_EDGE_FF_UM = 0.04
 FIXED_CAP_FF = 1000.0
 RANGE_CAP_FF = 600.0
+BUS_CAP_FF = 1000.0
 
 # estimated wire loads
 BUS_WIRE_FF = 80.0
@@ -214,6 +215,7 @@ def netlist():
 
     fixed_side = mim_side(FIXED_CAP_FF)
     range_side = mim_side(RANGE_CAP_FF)
+    bus_side = mim_side(BUS_CAP_FF)
     lines += [
         "",
         "* feedback capacitors",
@@ -223,6 +225,11 @@ def netlist():
         "xswr bus wide_range inner vss sg13_lv_nmos w=4u l=0.13u ng=2 ; 2.7 kohm, pole above 90 MHz",
         "* parks the inner plate at vcm in the low range so that it returns without a kick",
         "xpark inner wide_range vcm vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; 0.35 Mohm at ss 0 C, corner 0.75 MHz with Cf_w",
+        "",
+        "* bus capacitor",
+        "* It holds the high-frequency feedback factor at code 0 near 0.5, so the stage-2 and stage-3",
+        "* peak, where the loop gain sits near beta gm1 / gm3, keeps 7 dB of gain margin.",
+        f"xcbus bus vss cap_cmim w={fmt(bus_side)} l={fmt(bus_side)} ; {mim_ff(bus_side):.0f} fF",
     ]
 
     lines += [

@@ -7,11 +7,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from harmonics import RecordError, read_columns  # noqa: E402
-from loopgain import LoopError, loop_gain, phase_margin  # noqa: E402
+from loopgain import LoopError, gain_margin, loop_gain, phase_margin  # noqa: E402
 
 # record name, figure
 LOOPS = [
     ("dm_c0_wide", "pm_deg"),
+    ("dm_c20_wide", "pm_c20_deg"),
+    ("dm_c41_wide", "pm_c41_deg"),
     ("dm_c0_low", "pm_wrong_low_deg"),
     ("dm_c82_wide", "pm_wrong_high_deg"),
     ("dm_c82_low", "pm_c82_deg"),
@@ -28,7 +30,7 @@ def measure(folder, name):
     if voltage.shape != current.shape or abs(voltage[:, 0] - current[:, 0]).max() > 1e-6 * voltage[-1, 0]:
         raise RecordError(f"{name}: the two runs have different frequencies")
     gain = loop_gain(voltage[:, 1] + 1j * voltage[:, 2], current[:, 1] + 1j * current[:, 2])
-    return phase_margin(voltage[:, 0], gain)
+    return phase_margin(voltage[:, 0], gain) + gain_margin(voltage[:, 0], gain)
 
 
 def worst_common_mode(margins):
@@ -39,14 +41,28 @@ def worst_common_mode(margins):
     return min(common)
 
 
+def worst_differential(margins):
+    """Least margin of the differential loops, from {record name: margin}."""
+    differential = [margin for name, margin in margins.items() if name.startswith("dm")]
+    if not differential:
+        raise LoopError("no differential loop measured")
+    return min(differential)
+
+
 def main(folder):
     margins = {}
+    gain_margins = {}
     for name, figure in LOOPS:
-        margin, crossing = measure(folder, name)
+        margin, crossing, gain_db, phase_crossing = measure(folder, name)
         margins[name] = margin
+        gain_margins[name] = gain_db
         print(f"{figure} = {margin:.2f}")
         print(f"fc_{name}_khz = {crossing / 1e3:.2f}")
+        print(f"gm_{name}_db = {gain_db:.2f}")
+        print(f"f180_{name}_mhz = {phase_crossing / 1e6:.3f}")
     print(f"cm_pm_deg = {worst_common_mode(margins):.2f}")
+    print(f"gm_db = {worst_differential(gain_margins):.2f}")
+    print(f"cm_gm_db = {worst_common_mode(gain_margins):.2f}")
 
 
 if __name__ == "__main__":

@@ -57,3 +57,28 @@ def phase_margin(frequency, gain):
     if not margins:
         raise LoopError("no unity crossing inside the swept range")
     return min(margins), crossings[0]
+
+
+def gain_margin(frequency, gain):
+    """Least gain margin in dB over every -180 degree crossing above the first unity crossing,
+    and the frequency of that crossing."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    phase_margin(frequency, gain)
+    magnitude = np.abs(gain)
+    unity = int(np.argmax(magnitude <= 1.0))
+    phase = np.unwrap(np.angle(gain))
+    phase -= 2 * math.pi * round(phase[0] / (2 * math.pi))
+    lag = phase + math.pi
+    margins = []
+    for index in range(max(unity - 1, 0), frequency.size - 1):
+        here, there = lag[index], lag[index + 1]
+        if here * there > 0 or here == there:
+            continue
+        share = here / (here - there)
+        crossing = math.exp(math.log(frequency[index]) + share * (math.log(frequency[index + 1]) - math.log(frequency[index])))
+        level = math.log(magnitude[index]) + share * (math.log(magnitude[index + 1]) - math.log(magnitude[index]))
+        margins.append((-20.0 * level / math.log(10.0), crossing))
+    if not margins:
+        raise LoopError("no -180 degree crossing inside the swept range")
+    return min(margins)
