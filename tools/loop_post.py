@@ -49,6 +49,14 @@ def worst_differential(margins):
     return min(differential)
 
 
+def main_core(folder):
+    margin, crossing, gain_db, phase_crossing = measure(folder, "dm_c0_wide")
+    print(f"pm_deg = {margin:.2f}")
+    print(f"fc_khz = {crossing / 1e3:.2f}")
+    print(f"gm_db = {gain_db:.2f}")
+    print(f"f180_mhz = {phase_crossing / 1e6:.3f}")
+
+
 def main(folder):
     margins = {}
     gain_margins = {}
@@ -67,7 +75,11 @@ def main(folder):
 
 if __name__ == "__main__":
     try:
-        main(Path(os.environ.get("SIGNOFF_DIR", ".")))
+        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        if sys.argv[1:] == ["core"]:
+            main_core(folder)
+        else:
+            main(folder)
     except (OSError, RecordError, LoopError) as error:
         print(f"loop_post: {error}", file=sys.stderr)
         sys.exit(1)
