@@ -9,10 +9,12 @@ xmc1 nbc nbc nb vss sg13_lv_nmos w=1u l=4u ng=1 $ quarter width lifts d2 and the
 xmn1 nb nb vss vss sg13_lv_nmos w=4u l=8u ng=1 $ nmos unit, moderate inversion
 xmc2 pb nbc d2 vss sg13_lv_nmos w=4u l=4u ng=1 $ cascode
 xmn2 d2 nb rs vss sg13_lv_nmos w=16u l=8u ng=4 $ k = 4 units
-xr1 rs r1 vss rppd w=0.5u l=97u $ 190 kohm total trims 1 uA at tt
-xr2 r1 r2 vss rppd w=0.5u l=97u
-xr3 r2 r3 vss rppd w=0.5u l=97u
-xr4 r3 vss vss rppd w=0.5u l=97u
+* Each 97 um unit is drawn bent into six stripes. The stripe length is set so that the kit's
+* effective length, six stripes plus five bends, stays at 97 um.
+xr1 rs r1 vss rppd w=0.5u l=15.56u b=5 $ 190 kohm total trims 1 uA at tt
+xr2 r1 r2 vss rppd w=0.5u l=15.56u b=5
+xr3 r2 r3 vss rppd w=0.5u l=15.56u b=5
+xr4 r3 vss vss rppd w=0.5u l=15.56u b=5
 
 * pmos cascode bias
 xmcb pcas pcas vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 $ narrow, leaves 0.2 V to 0.3 V across the pmos units
@@ -38,15 +40,5 @@ xmo3 ao3 pb vdd vdd sg13_lv_pmos w=16u l=8u ng=4 $ 2 pmos units
 xmk3 ibn_vcm pcas ao3 vdd sg13_lv_pmos w=16u l=4u ng=4 $ cascode
 xmo4 do4 nb vss vss sg13_lv_nmos w=8u l=8u ng=2 $ 2 nmos units
 xmk4 ibp_vcm nbc do4 vss sg13_lv_nmos w=8u l=4u ng=2 $ cascode
-
-* wire loads
-xwire_nb nb vss cparasitic c=20f
-xwire_nbc nbc vss cparasitic c=20f
-xwire_pb pb vss cparasitic c=20f
-xwire_pcas pcas vss cparasitic c=20f
-xwire_ibn_ota ibn_ota vss cparasitic c=30f
-xwire_ibp_ota ibp_ota vss cparasitic c=30f
-xwire_ibn_vcm ibn_vcm vss cparasitic c=10f
-xwire_ibp_vcm ibp_vcm vss cparasitic c=10f
 
 .ends necora_bias
