@@ -220,8 +220,8 @@ def power(cell, x1, x2, y1, y2, rail_y, stack_x1, stack_x2, step=10.0):
 def pin(cell, row, net, pins, gate=False):
     """Metal3 pin at the left outline (x = 0) on a row track."""
     level = row.reach(net, 0.4, gate)
-    box(cell, "Metal3", 0.0, level - 0.3, 0.8, level + 0.3)
-    pins[net] = ("Metal3", db.DBox(0.0, level - 0.3, 0.8, level + 0.3))
+    box(cell, "Metal3", 0.0, level - 0.18, 1.2, level + 0.18)
+    pins[net] = ("Metal3", db.DBox(0.0, level - 0.18, 1.2, level + 0.18))
 
 
 def resistor(layout, kind, w, length, bends):
@@ -232,6 +232,24 @@ def terminals(pcell):
     """The two Metal1 heads of a bent resistor, left first, as (x, y) centres."""
     heads = boxes(pcell, "Metal1")
     return [((x1 + x2) / 2, (y1 + y2) / 2) for x1, y1, x2, y2 in heads]
+
+
+def string(cell, units, x, y, flip=False, gap=1.0):
+    """Bent resistor units left to right, heads at y, joined in series on Metal1.
+
+    Returns each unit's (left, right) head centres and the x after the last unit.
+    """
+    heads = []
+    for pcell in units:
+        outline = pcell.dbbox()
+        origin = x - outline.left
+        place(cell, pcell, origin, y, mirror=flip)
+        heads.append([(origin + hx, y - hy if flip else y + hy) for hx, hy in terminals(pcell)])
+        x += outline.width() + gap
+    for this, following in zip(heads, heads[1:]):
+        (x1, level), (x2, _) = this[1], following[0]
+        box(cell, "Metal1", x1 - 0.23, level - 0.13, x2 + 0.23, level + 0.13)
+    return heads, x - gap
 
 
 def draw(layout):
@@ -305,14 +323,7 @@ def draw(layout):
     units = [resistor(layout, "rppd", 0.5, 97, 5) for _ in range(4)]
     res_x = left + n1.width + 4.0
     res_y = vss_rail + RAIL + 2.0
-    heads = []
-    for index, pcell in enumerate(units):
-        x = res_x + index * (pcell.dbbox().width() + 1.0) - pcell.dbbox().left
-        place(cell, pcell, x, res_y + 0.7)
-        heads.append([(x + hx, res_y + 0.7 + hy) for hx, hy in terminals(pcell)])
-    for this, following in zip(heads, heads[1:]):
-        (x1, y1), (x2, _) = this[1], following[0]
-        box(cell, "Metal1", x1 - 0.23, y1 - 0.13, x2 + 0.23, y1 + 0.13)
+    heads, _ = string(cell, units, res_x, res_y + 0.7)
     end_x, end_y = heads[-1][1]
     box(cell, "Metal1", end_x - 0.23, vss_rail + 0.3, end_x + 0.23, end_y + 0.13)
     start_x, start_y = heads[0][0]
