@@ -1,5 +1,3 @@
-"""necora_bias drawn on the kit's PCells: beta multiplier, cascode bias, start-up and mirrors."""
-
 import os
 import sys
 
@@ -19,14 +17,14 @@ def number(value):
 
 
 def bend_length(kind, w, bends):
-    """Stripe length that gives a bent kit resistor the effective length of a straight one."""
-    # leff = (b + 1) l + (2 weff / kappa + ps) b in the kit's models, kappa = 1.85, ps = 0.18 um
+    """Length that the kit's models add for the bends of a bent rppd or rhigh."""
+    # leff = (b + 1) l + (2 weff / kappa + ps) b, with kappa = 1.85 and ps = 0.18 um
     weff = w + 0.006 if kind == "rppd" else w - 0.04
     return (2 * weff / 1.85 + 0.18) * bends
 
 
 def stripe(kind, w, length, bends):
-    """Grid-rounded stripe length of a unit bent into bends + 1 stripes."""
+    """Stripe length on the 5 nm grid that keeps a bent unit at the effective length of a straight one."""
     return round((length - bend_length(kind, w, bends)) / (bends + 1) / 0.005) * 0.005
 
 
@@ -137,7 +135,7 @@ class MosRow:
 
         # gates
         gates = {}
-        for (pcell, drain, gate, source), fingers in zip(self.devices, self.fingers):
+        for (_, _, gate, _), fingers in zip(self.devices, self.fingers):
             top = max(item[3] for item in fingers)
             level = self.gate_y(gate)
             frame.box("GatPoly", fingers[0][0], top, fingers[-1][2], level + 0.2)
@@ -156,7 +154,7 @@ class MosRow:
             self.tracks[net] = [self.track_y(net), min(xs), max(xs)]
         for net, xs in gates.items():
             self.tracks[net + "@gate"] = [self.gate_y(net), min(xs), max(xs)]
-        for key, (level, x1, x2) in self.tracks.items():
+        for level, x1, x2 in self.tracks.values():
             frame.box("Metal2", x1 - 0.145, level - 0.13, x2 + 0.145, level + 0.13)
 
     def track(self, net, gate=False):
@@ -217,9 +215,9 @@ def power(cell, x1, x2, y1, y2, rail_y, stack_x1, stack_x2, step=10.0):
     return "Metal4", db.DBox(x1, y1, x2, y2)
 
 
-def pin(cell, row, net, pins, gate=False):
+def pin(cell, row, net, pins):
     """Metal3 pin at the left outline (x = 0) on a row track."""
-    level = row.reach(net, 0.4, gate)
+    level = row.reach(net, 0.4)
     box(cell, "Metal3", 0.0, level - 0.18, 1.2, level + 0.18)
     pins[net] = ("Metal3", db.DBox(0.0, level - 0.18, 1.2, level + 0.18))
 
@@ -319,7 +317,7 @@ def draw(layout):
 
     right = left + max(row.width for row in (p0, p1, p2, n2, n1)) + 1.0
 
-    # resistor string beside n1 and n2, heads at the bottom
+    # rppd string beside n1 and n2, heads at the bottom
     units = [resistor(layout, "rppd", 0.5, 97, 5) for _ in range(4)]
     res_x = left + n1.width + 4.0
     res_y = vss_rail + RAIL + 2.0
@@ -342,7 +340,7 @@ def draw(layout):
     spine.tap("vdd", ntap_y + RAIL / 2)
     spine.tap("vdd", vdd_y)
     top = p0_y - p0.low() + 0.6
-    box(cell, "NWell", 0.5, ntap_y - 0.6, right + 0.5, top + 0.4)
+    box(cell, "NWell", 0.5, ntap_y - 0.6, right + 0.5, top)
 
     # joins between rows
     for row, names in ((p0, ["start"]), (p1, ["a1", "a2", "ao1", "ao3", "pcas"]),
@@ -360,7 +358,7 @@ def draw(layout):
     spine.join(n1, "nb", gate=True)
     spine.build()
 
-    # pins
+    # pins, supplies on Metal4 along the bottom and top edges
     pins = {}
     pins["vss"] = power(cell, 0.0, right + 1.0, 0.0, vss_rail + RAIL, vss_y, left, right)
     pins["vdd"] = power(cell, 0.0, right + 1.0, rail_mid, top, vdd_y, left, right)

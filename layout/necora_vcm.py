@@ -1,8 +1,3 @@
-"""necora_vcm drawn on the kit's PCells: divider, vcm low-pass and window reference.
-
-The replica diodes xmp and xmn sit beside the input pairs in the op-amp, so ibp and ibn are pins here.
-"""
-
 import os
 import sys
 
@@ -13,6 +8,8 @@ from draw import box, device, place, via  # noqa: E402
 from necora_bias import PITCH, POWER, RAIL, power, rail, resistor, string, terminals, write_labelled  # noqa: E402
 
 LEFT = 3.0         # pins and track ends left of the resistors
+# channel tracks from the lower row up; the stubs of tap (lower row) and ibp (upper row)
+# nearly share one x, so tap must keep a lower track than ibp
 TRACKS = ["vcm", "tap", "vwin", "ibn", "ibp"]
 
 
@@ -83,6 +80,8 @@ def draw(layout):
         spans[net] = [head[0] for head in heads]
 
     # pins on the left outline
+    # The replica diodes xmp and xmn are drawn beside the input pairs they copy, in the op-amp,
+    # so ibp and ibn leave this cell as plain pins.
     pins = {}
     for net in ("vcm", "vwin", "ibp", "ibn"):
         spans[net].append(0.4)
