@@ -80,8 +80,8 @@ def draw(layout):
         spans[net] = [head[0] for head in heads]
 
     # pins on the left outline
-    # The replica diodes xmp and xmn are drawn beside the input pairs they copy, in the op-amp,
-    # so ibp and ibn leave this cell as plain pins.
+    # the replica diodes xmp and xmn are drawn in the op-amp beside the input pairs they copy,
+    # so ibp and ibn leave this cell as plain pins
     pins = {}
     for net in ("vcm", "vwin", "ibp", "ibn"):
         spans[net].append(0.4)
