@@ -53,10 +53,108 @@ xo3nn von ibn vss vss sg13_lv_nmos w=56u l=4u ng=14
 * output common-mode sense
 * the sense taps leave the cell as sop and son and are joined to the outputs one level up,
 * so that a bench can open the output common-mode loop at the outputs
-xrsp1 sop rsp vss rppd w=0.5u l=1925u                        $ 2 x 1 Mohm per side
-xrsp2 rsp ocm vss rppd w=0.5u l=1925u
-xrsn1 son rsn vss rppd w=0.5u l=1925u
-xrsn2 rsn ocm vss rppd w=0.5u l=1925u
+* Each 1925 um resistor is drawn as 25 series segments of 77 um. They are listed one by one
+* so that the heads of every segment are simulated, as in the extracted layout.
+xrsp1_1 sop rsp1_1 vss rppd w=0.5u l=77u                     $ 2 x 1 Mohm per side
+xrsp1_2 rsp1_1 rsp1_2 vss rppd w=0.5u l=77u
+xrsp1_3 rsp1_2 rsp1_3 vss rppd w=0.5u l=77u
+xrsp1_4 rsp1_3 rsp1_4 vss rppd w=0.5u l=77u
+xrsp1_5 rsp1_4 rsp1_5 vss rppd w=0.5u l=77u
+xrsp1_6 rsp1_5 rsp1_6 vss rppd w=0.5u l=77u
+xrsp1_7 rsp1_6 rsp1_7 vss rppd w=0.5u l=77u
+xrsp1_8 rsp1_7 rsp1_8 vss rppd w=0.5u l=77u
+xrsp1_9 rsp1_8 rsp1_9 vss rppd w=0.5u l=77u
+xrsp1_10 rsp1_9 rsp1_10 vss rppd w=0.5u l=77u
+xrsp1_11 rsp1_10 rsp1_11 vss rppd w=0.5u l=77u
+xrsp1_12 rsp1_11 rsp1_12 vss rppd w=0.5u l=77u
+xrsp1_13 rsp1_12 rsp1_13 vss rppd w=0.5u l=77u
+xrsp1_14 rsp1_13 rsp1_14 vss rppd w=0.5u l=77u
+xrsp1_15 rsp1_14 rsp1_15 vss rppd w=0.5u l=77u
+xrsp1_16 rsp1_15 rsp1_16 vss rppd w=0.5u l=77u
+xrsp1_17 rsp1_16 rsp1_17 vss rppd w=0.5u l=77u
+xrsp1_18 rsp1_17 rsp1_18 vss rppd w=0.5u l=77u
+xrsp1_19 rsp1_18 rsp1_19 vss rppd w=0.5u l=77u
+xrsp1_20 rsp1_19 rsp1_20 vss rppd w=0.5u l=77u
+xrsp1_21 rsp1_20 rsp1_21 vss rppd w=0.5u l=77u
+xrsp1_22 rsp1_21 rsp1_22 vss rppd w=0.5u l=77u
+xrsp1_23 rsp1_22 rsp1_23 vss rppd w=0.5u l=77u
+xrsp1_24 rsp1_23 rsp1_24 vss rppd w=0.5u l=77u
+xrsp1_25 rsp1_24 rsp vss rppd w=0.5u l=77u
+xrsp2_1 rsp rsp2_1 vss rppd w=0.5u l=77u
+xrsp2_2 rsp2_1 rsp2_2 vss rppd w=0.5u l=77u
+xrsp2_3 rsp2_2 rsp2_3 vss rppd w=0.5u l=77u
+xrsp2_4 rsp2_3 rsp2_4 vss rppd w=0.5u l=77u
+xrsp2_5 rsp2_4 rsp2_5 vss rppd w=0.5u l=77u
+xrsp2_6 rsp2_5 rsp2_6 vss rppd w=0.5u l=77u
+xrsp2_7 rsp2_6 rsp2_7 vss rppd w=0.5u l=77u
+xrsp2_8 rsp2_7 rsp2_8 vss rppd w=0.5u l=77u
+xrsp2_9 rsp2_8 rsp2_9 vss rppd w=0.5u l=77u
+xrsp2_10 rsp2_9 rsp2_10 vss rppd w=0.5u l=77u
+xrsp2_11 rsp2_10 rsp2_11 vss rppd w=0.5u l=77u
+xrsp2_12 rsp2_11 rsp2_12 vss rppd w=0.5u l=77u
+xrsp2_13 rsp2_12 rsp2_13 vss rppd w=0.5u l=77u
+xrsp2_14 rsp2_13 rsp2_14 vss rppd w=0.5u l=77u
+xrsp2_15 rsp2_14 rsp2_15 vss rppd w=0.5u l=77u
+xrsp2_16 rsp2_15 rsp2_16 vss rppd w=0.5u l=77u
+xrsp2_17 rsp2_16 rsp2_17 vss rppd w=0.5u l=77u
+xrsp2_18 rsp2_17 rsp2_18 vss rppd w=0.5u l=77u
+xrsp2_19 rsp2_18 rsp2_19 vss rppd w=0.5u l=77u
+xrsp2_20 rsp2_19 rsp2_20 vss rppd w=0.5u l=77u
+xrsp2_21 rsp2_20 rsp2_21 vss rppd w=0.5u l=77u
+xrsp2_22 rsp2_21 rsp2_22 vss rppd w=0.5u l=77u
+xrsp2_23 rsp2_22 rsp2_23 vss rppd w=0.5u l=77u
+xrsp2_24 rsp2_23 rsp2_24 vss rppd w=0.5u l=77u
+xrsp2_25 rsp2_24 ocm vss rppd w=0.5u l=77u
+xrsn1_1 son rsn1_1 vss rppd w=0.5u l=77u
+xrsn1_2 rsn1_1 rsn1_2 vss rppd w=0.5u l=77u
+xrsn1_3 rsn1_2 rsn1_3 vss rppd w=0.5u l=77u
+xrsn1_4 rsn1_3 rsn1_4 vss rppd w=0.5u l=77u
+xrsn1_5 rsn1_4 rsn1_5 vss rppd w=0.5u l=77u
+xrsn1_6 rsn1_5 rsn1_6 vss rppd w=0.5u l=77u
+xrsn1_7 rsn1_6 rsn1_7 vss rppd w=0.5u l=77u
+xrsn1_8 rsn1_7 rsn1_8 vss rppd w=0.5u l=77u
+xrsn1_9 rsn1_8 rsn1_9 vss rppd w=0.5u l=77u
+xrsn1_10 rsn1_9 rsn1_10 vss rppd w=0.5u l=77u
+xrsn1_11 rsn1_10 rsn1_11 vss rppd w=0.5u l=77u
+xrsn1_12 rsn1_11 rsn1_12 vss rppd w=0.5u l=77u
+xrsn1_13 rsn1_12 rsn1_13 vss rppd w=0.5u l=77u
+xrsn1_14 rsn1_13 rsn1_14 vss rppd w=0.5u l=77u
+xrsn1_15 rsn1_14 rsn1_15 vss rppd w=0.5u l=77u
+xrsn1_16 rsn1_15 rsn1_16 vss rppd w=0.5u l=77u
+xrsn1_17 rsn1_16 rsn1_17 vss rppd w=0.5u l=77u
+xrsn1_18 rsn1_17 rsn1_18 vss rppd w=0.5u l=77u
+xrsn1_19 rsn1_18 rsn1_19 vss rppd w=0.5u l=77u
+xrsn1_20 rsn1_19 rsn1_20 vss rppd w=0.5u l=77u
+xrsn1_21 rsn1_20 rsn1_21 vss rppd w=0.5u l=77u
+xrsn1_22 rsn1_21 rsn1_22 vss rppd w=0.5u l=77u
+xrsn1_23 rsn1_22 rsn1_23 vss rppd w=0.5u l=77u
+xrsn1_24 rsn1_23 rsn1_24 vss rppd w=0.5u l=77u
+xrsn1_25 rsn1_24 rsn vss rppd w=0.5u l=77u
+xrsn2_1 rsn rsn2_1 vss rppd w=0.5u l=77u
+xrsn2_2 rsn2_1 rsn2_2 vss rppd w=0.5u l=77u
+xrsn2_3 rsn2_2 rsn2_3 vss rppd w=0.5u l=77u
+xrsn2_4 rsn2_3 rsn2_4 vss rppd w=0.5u l=77u
+xrsn2_5 rsn2_4 rsn2_5 vss rppd w=0.5u l=77u
+xrsn2_6 rsn2_5 rsn2_6 vss rppd w=0.5u l=77u
+xrsn2_7 rsn2_6 rsn2_7 vss rppd w=0.5u l=77u
+xrsn2_8 rsn2_7 rsn2_8 vss rppd w=0.5u l=77u
+xrsn2_9 rsn2_8 rsn2_9 vss rppd w=0.5u l=77u
+xrsn2_10 rsn2_9 rsn2_10 vss rppd w=0.5u l=77u
+xrsn2_11 rsn2_10 rsn2_11 vss rppd w=0.5u l=77u
+xrsn2_12 rsn2_11 rsn2_12 vss rppd w=0.5u l=77u
+xrsn2_13 rsn2_12 rsn2_13 vss rppd w=0.5u l=77u
+xrsn2_14 rsn2_13 rsn2_14 vss rppd w=0.5u l=77u
+xrsn2_15 rsn2_14 rsn2_15 vss rppd w=0.5u l=77u
+xrsn2_16 rsn2_15 rsn2_16 vss rppd w=0.5u l=77u
+xrsn2_17 rsn2_16 rsn2_17 vss rppd w=0.5u l=77u
+xrsn2_18 rsn2_17 rsn2_18 vss rppd w=0.5u l=77u
+xrsn2_19 rsn2_18 rsn2_19 vss rppd w=0.5u l=77u
+xrsn2_20 rsn2_19 rsn2_20 vss rppd w=0.5u l=77u
+xrsn2_21 rsn2_20 rsn2_21 vss rppd w=0.5u l=77u
+xrsn2_22 rsn2_21 rsn2_22 vss rppd w=0.5u l=77u
+xrsn2_23 rsn2_22 rsn2_23 vss rppd w=0.5u l=77u
+xrsn2_24 rsn2_23 rsn2_24 vss rppd w=0.5u l=77u
+xrsn2_25 rsn2_24 ocm vss rppd w=0.5u l=77u
 xcsp sop ocm cap_cmim w=11.5u l=11.5u                        $ 0.2 pF across the sense
 xcsn son ocm cap_cmim w=11.5u l=11.5u
 
@@ -68,22 +166,24 @@ xocd cmd cmd vdd vdd sg13_lv_pmos w=4u l=2u ng=2             $ 2 um fingers as t
 xocrd cmr cmr vdd vdd sg13_lv_pmos w=4u l=2u ng=2
 
 * nested miller compensation
-xcm1p vop z1p cap_cmim w=89.4u l=89.4u                       $ 12 pF
+* Cm1 is six units of Cm2's size in parallel, because one 12 pF MIM exceeds the kit's largest;
+* the six units give 12.03 pF against 12.00 pF for one plate of the same area.
+xcm1p_1 vop z1p cap_cmim w=36.5u l=36.5u                     $ 12 pF
+xcm1p_2 vop z1p cap_cmim w=36.5u l=36.5u
+xcm1p_3 vop z1p cap_cmim w=36.5u l=36.5u
+xcm1p_4 vop z1p cap_cmim w=36.5u l=36.5u
+xcm1p_5 vop z1p cap_cmim w=36.5u l=36.5u
+xcm1p_6 vop z1p cap_cmim w=36.5u l=36.5u
 xrz1p z1p v1n vss rppd w=1u l=5u                             $ 1.3 kohm, more trades phase for gain margin
-xcm1n von z1n cap_cmim w=89.4u l=89.4u
+xcm1n_1 von z1n cap_cmim w=36.5u l=36.5u
+xcm1n_2 von z1n cap_cmim w=36.5u l=36.5u
+xcm1n_3 von z1n cap_cmim w=36.5u l=36.5u
+xcm1n_4 von z1n cap_cmim w=36.5u l=36.5u
+xcm1n_5 von z1n cap_cmim w=36.5u l=36.5u
+xcm1n_6 von z1n cap_cmim w=36.5u l=36.5u
 xrz1n z1n v1p vss rppd w=1u l=5u
 xcm2p vop v2n cap_cmim w=36.5u l=36.5u                       $ 2 pF
 xcm2n von v2p cap_cmim w=36.5u l=36.5u
 
-* wire loads
-xwv1p v1p vss cparasitic c=20f
-xwv1n v1n vss cparasitic c=20f
-xwv2p v2p vss cparasitic c=10f
-xwv2n v2n vss cparasitic c=10f
-xwvop vop vss cparasitic c=30f
-xwvon von vss cparasitic c=30f
-xwsp sp vss cparasitic c=15f
-xwsn sn vss cparasitic c=15f
-xwcmi cmi1 vss cparasitic c=10f
-xwocm ocm vss cparasitic c=10f
+* The cell is drawn, so it carries no estimated wire loads; extraction gives them.
 .ends necora_ota

@@ -14,6 +14,9 @@ TRUNK_PITCH = 0.7
 ROW_START = 36.0
 DEVICE_GAP = 1.0
 TRACK_PITCH = 0.5
+SENSE_SEGMENTS = 25
+SENSE_SEGMENT = 1925.0 / SENSE_SEGMENTS
+CAP_UNIT = 36.5
 
 
 def um(value):
@@ -74,8 +77,8 @@ class Router:
         for net, x in self.x.items():
             if net in RAILS:
                 continue
-            low = bottom if net in PORTS else self.low[net] - 0.15
-            box(self.cell, "Metal3", x - 0.15, low, x + 0.15, self.high[net] + 0.15)
+            low = bottom if net in PORTS else self.low[net] - 0.3
+            box(self.cell, "Metal3", x - 0.15, low, x + 0.15, self.high[net] + 0.3)
             if net in PORTS:
                 pins[net] = ("Metal3", db.DBox(x - 0.15, bottom, x + 0.15, bottom + 1.0))
         return pins
@@ -166,6 +169,8 @@ class Builder:
                 y = track_y[net]
                 if y > active + finger:
                     box(self.cell, "Metal1", strip - 0.08, active + finger - 0.2, strip + 0.08, y + 0.105)
+                elif finger < 1.0:
+                    box(self.cell, "Metal1", strip - 0.16, active, strip + 0.16, active + finger)
                 via(self.cell, "Metal1", "Metal2", strip, y)
                 right[net] = max(right.get(net, strip), strip)
 
@@ -262,18 +267,153 @@ def draw_transistors(builder):
         name = "xbp" if index == 4 else f"tail{index}"
         rows[name] = row(y, diode if index == 4 else tail)
         y = rows[name]["top"]
-    rows["pmos_well"] = (well_bottom, rows[name]["active_top"] + 1.0)
+    rows["pmos_well"] = (well_bottom, y)
     return rows
+
+
+def draw_stage1_loop(builder, rows):
+    """The stage-1 common-mode loop and the nMOS tail, a block of its own above the tail rows."""
+    row = builder.row
+    well_bottom, y = rows["pmos_well"]
+    rows["s1ref"] = row(y, [
+        dummy("pmos", 4, 24, "vdd"), mos("pmos", 4, 24, 3, "vdd", "s1q", "ibp"), dummy("pmos", 4, 24, "vdd"),
+        2.0, mos("pmos", 4, 2, 1, "s1q", "s1g", "s1g")])
+    rows["s1d"] = row(rows["s1ref"]["top"], [
+        dummy("pmos", 4, 8, "vdd"), mos("pmos", 4, 8, 1, "vdd", "s1d", "s1d"),
+        mos("pmos", 4, 8, 2, "vdd", "cmo1", "s1d"), dummy("pmos", 4, 8, "vdd")])
+    rows["pmos_well"] = (well_bottom, rows["s1d"]["active_top"] + 1.0)
+
+    y = rows["pmos_well"][1] + 1.5
+    rows["s1n"] = row(y, [
+        dummy("nmos", 4, 8, "vss"), mos("nmos", 4, 8, 4, "s1rb", "s1g", "s1g"),
+        mos("nmos", 4, 8, 4, "s1sa", "s1ca", "s1g"), mos("nmos", 4, 8, 1, "vss", "cmo1", "cmo1"),
+        mos("nmos", 4, 8, 12, "vss", "sn", "cmi1"), dummy("nmos", 4, 8, "vss")])
+    rows["s1sense"] = row(rows["s1n"]["top"], [
+        dummy("nmos", 0.3, 18, "vss"), mos("nmos", 0.3, 18, 1, "vss", "s1rb", "vwin"),
+        mos("nmos", 0.3, 18, 1, "vss", "s1rb", "vwin"), mos("nmos", 0.3, 18, 1, "vss", "s1sa", "v1p"),
+        mos("nmos", 0.3, 18, 1, "vss", "s1sa", "v1n"), dummy("nmos", 0.3, 18, "vss"),
+        2.0, mos("nmos", 4, 2, 2, "s1ca", "s1d", "vwin")])
+    return rows["s1sense"]["top"]
+
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+
+
+def stack(cell, bottom, top, x, y):
+    """Via stack with pads on the metals between, which alone would be under the minimum area."""
+    via(cell, bottom, top, x, y)
+    for metal in METALS[METALS.index(bottom) + 1:METALS.index(top)]:
+        box(cell, metal, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+
+
+def jog(builder, net, x, y_from, y_track):
+    box(builder.cell, "Metal1", x - 0.1, y_track - 0.105, x + 0.1, y_from)
+    via(builder.cell, "Metal1", "Metal2", x, y_track)
+    return x
+
+
+def draw_resistors(builder, y0):
+    cell = builder.cell
+    nets = ["sop", "ocm", "son", "z1p", "z1n", "v1n", "v1p"]
+    track = {net: y0 + 0.6 + TRACK_PITCH * index for index, net in enumerate(nets)}
+    right = {}
+    body = track[nets[-1]] + 1.4
+
+    # output common-mode sense, one chain sop rsp ocm rsn son of 100 unit segments
+    segment = builder.pcell("rppd", w=um(0.5), l=um(SENSE_SEGMENT), b="0")
+    pitch = 1.4
+    count = 4 * SENSE_SEGMENTS
+    for index in range(count):
+        place(cell, segment, ROW_START + pitch * index, body)
+    for index in range(count - 1):
+        x = ROW_START + pitch * index
+        y = body + SENSE_SEGMENT + 0.13 if index % 2 == 0 else body - 0.43
+        box(cell, "Metal1", x + 0.02, y, x + pitch + 0.48, y + 0.3)
+    middle = ROW_START + pitch * (2 * SENSE_SEGMENTS - 0.5) + 0.25
+    right["sop"] = jog(builder, "sop", ROW_START + 0.25, body - 0.13, track["sop"])
+    right["ocm"] = jog(builder, "ocm", middle, body - 0.13, track["ocm"])
+    right["son"] = jog(builder, "son", ROW_START + pitch * (count - 1) + 0.25, body - 0.13, track["son"])
+
+    # nulling resistors
+    x = ROW_START + pitch * count + 3.0
+    nulling = builder.pcell("rppd", w=um(1.0), l=um(5.0), b="0")
+    for low, high in (("z1p", "v1n"), ("z1n", "v1p")):
+        place(cell, nulling, x, body)
+        right[low] = jog(builder, low, x + 0.5, body - 0.13, track[low])
+        box(cell, "Metal1", x + 0.02, body + 5.13, x + 1.7, body + 5.43)
+        right[high] = jog(builder, high, x + 1.6, body + 5.43, track[high])
+        x += 4.0
+
+    # sense capacitors across the resistors
+    x += 3.0
+    unit = builder.pcell("cmim", w=um(11.5), l=um(11.5))
+    for top, bottom in (("sop", "ocm"), ("son", "ocm")):
+        place(cell, unit, x, body + 2.0)
+        box(cell, "TopMetal1", x + 1.0, track[top] - 0.82, x + 3.0, body + 4.0)
+        stack(cell, "Metal2", "TopMetal1", x + 2.0, track[top])
+        box(cell, "Metal5", x + 7.5, track[bottom] - 0.3, x + 8.5, body + 2.0)
+        stack(cell, "Metal2", "Metal5", x + 8.0, track[bottom])
+        right[top] = max(right[top], x + 2.0)
+        right[bottom] = max(right[bottom], x + 8.0)
+        x += 16.0
+
+    for net in nets:
+        builder.router.branch(net, track[net], right[net])
+    return body + SENSE_SEGMENT + 1.0
+
+
+def draw_capacitors(builder, y0):
+    """Cm1 and Cm2 of both sides as 14 equal units, p side above n side."""
+    cell = builder.cell
+    router = builder.router
+    unit = builder.pcell("cmim", w=um(CAP_UNIT), l=um(CAP_UNIT))
+    pitch = 40.0
+    low = y0 + 5.0
+    gap = low + CAP_UNIT
+    high = gap + 5.8
+    columns = [ROW_START + 2.0 + pitch * index for index in range(7)]
+
+    lines = {"v2p": gap + 1.6, "z1n": gap + 2.4, "z1p": gap + 3.4, "v2n": gap + 4.2}
+    for column, x in enumerate(columns):
+        place(cell, unit, x, low)
+        place(cell, unit, x, high)
+        middle = x + CAP_UNIT / 2
+        n_net = "v2p" if column == 0 else "z1n"
+        p_net = "v2n" if column == 0 else "z1p"
+        box(cell, "Metal5", middle - 0.5, gap, middle + 0.5, lines[n_net] + 0.3)
+        box(cell, "Metal5", middle - 0.5, lines[p_net] - 0.3, middle + 0.5, high)
+        via(cell, "Metal4", "Metal5", middle, lines[n_net])
+        via(cell, "Metal4", "Metal5", middle, lines[p_net])
+        box(cell, "TopMetal1", middle - 2.0, high + CAP_UNIT - 1.5, middle + 2.0, high + CAP_UNIT + 3.0)
+        box(cell, "TopMetal1", middle - 2.0, low - 3.0, middle + 2.0, low + 1.5)
+    for net, y in lines.items():
+        far = columns[0] if net.startswith("v2") else columns[-1]
+        x = router.trunk(net)
+        box(cell, "Metal4", x - 0.2, y - 0.2, far + CAP_UNIT / 2 + 0.5, y + 0.2)
+        via(cell, "Metal3", "Metal4", x, y)
+        router.reach(net, y)
+
+    end = columns[-1] + CAP_UNIT / 2 + 2.0
+    # the kit's top plate overhangs the MIM, so the buses keep 2 um from it
+    for net, y in (("vop", high + CAP_UNIT + 3.0), ("von", low - 3.0)):
+        x = router.trunk(net)
+        box(cell, "TopMetal1", x - 0.82, y - 1.0, end, y + 1.0)
+        stack(cell, "Metal3", "TopMetal1", x, y)
+        router.reach(net, y)
+    return high + CAP_UNIT + 5.0
 
 
 def draw(layout):
     cell = layout.create_cell("necora_ota")
     builder = Builder(layout, cell)
     rows = draw_transistors(builder)
+    top = draw_stage1_loop(builder, rows)
     well_bottom, well_top = rows["pmos_well"]
-    right = max(entry["right"] for entry in rows.values() if isinstance(entry, dict))
+    right = max(entry["right"] for name, entry in rows.items()
+                if isinstance(entry, dict) and entry["active"] > well_bottom and entry["active"] < well_top)
     builder.well(ROW_START - 1.0, well_bottom, right + 0.5, well_top)
-    top = well_top + 2.0
+    top = draw_resistors(builder, top + 1.0)
+    top = draw_capacitors(builder, top)
     pins = builder.router.finish(0.0, top)
     return cell, pins
 
