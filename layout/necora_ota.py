@@ -10,10 +10,12 @@ PORTS = ["vdd", "vss", "vip", "vin", "vop", "von", "vcm", "vwin", "ibn", "ibp", 
          "sop", "son", "rep_p", "rep_n"]
 RAILS = {"vdd": (0.0, 2.0), "vss": (2.6, 4.6)}
 TRUNK_START = 5.4
-TRUNK_PITCH = 0.7
-ROW_START = 36.0
+TRUNK_PITCH = 1.0
+ROW_START = 50.0
 DEVICE_GAP = 1.0
 TRACK_PITCH = 0.5
+GATE_PITCH = 0.8
+LONG_PITCH = 1.2
 SENSE_SEGMENTS = 25
 SENSE_SEGMENT = 1925.0 / SENSE_SEGMENTS
 CAP_UNIT = 36.5
@@ -97,7 +99,7 @@ class Builder:
             self.cache[key] = device(self.layout, name, **params)
         return self.cache[key]
 
-    # ties
+    # well and substrate ties
 
     def tap(self, kind, net, x1, x2, y, tie=None):
         length = x2 - x1
@@ -130,9 +132,9 @@ class Builder:
                         channels.append(net)
         fingers = [unit["finger"] for unit in units if isinstance(unit, dict)]
         thinnest, widest = min(fingers), max(fingers)
-        active = y0 + 2.8 + TRACK_PITCH * (len(gates) - 1)
+        active = y0 + 2.8 + GATE_PITCH * (len(gates) - 1)
 
-        gate_y = {net: active - 1.2 - TRACK_PITCH * index for index, net in enumerate(gates)}
+        gate_y = {net: active - 1.2 - GATE_PITCH * index for index, net in enumerate(gates)}
         track_y = {}
         over = []
         if thinnest < 1.0:
@@ -142,6 +144,10 @@ class Builder:
             while y <= active + thinnest - 0.35 + 1e-9:
                 over.append(y)
                 y += TRACK_PITCH
+        if len(channels) < len(over) and len(channels) > 1:
+            # spread the tracks over the fingers to keep neighbouring nets apart
+            step = (len(over) - 1) / (len(channels) - 1)
+            over = [over[round(index * step)] for index in range(len(channels))]
         above = active + widest + 0.6
         for index, net in enumerate(channels):
             if index < len(over):
@@ -314,8 +320,8 @@ def jog(builder, net, x, y_from, y_track):
 
 def draw_resistors(builder, y0):
     cell = builder.cell
-    nets = ["sop", "ocm", "son", "z1p", "z1n", "v1n", "v1p"]
-    track = {net: y0 + 0.6 + TRACK_PITCH * index for index, net in enumerate(nets)}
+    nets = ["sop", "z1p", "v1n", "ocm", "son", "z1n", "v1p"]
+    track = {net: y0 + 0.6 + LONG_PITCH * index for index, net in enumerate(nets)}
     right = {}
     body = track[nets[-1]] + 1.4
 
@@ -370,10 +376,10 @@ def draw_capacitors(builder, y0):
     pitch = 40.0
     low = y0 + 5.0
     gap = low + CAP_UNIT
-    high = gap + 5.8
+    high = gap + 8.0
     columns = [ROW_START + 2.0 + pitch * index for index in range(7)]
 
-    lines = {"v2p": gap + 1.6, "z1n": gap + 2.4, "z1p": gap + 3.4, "v2n": gap + 4.2}
+    lines = {"z1n": gap + 1.6, "v2p": gap + 3.2, "v2n": gap + 4.8, "z1p": gap + 6.4}
     for column, x in enumerate(columns):
         place(cell, unit, x, low)
         place(cell, unit, x, high)
@@ -406,15 +412,22 @@ def draw_capacitors(builder, y0):
 def draw(layout):
     cell = layout.create_cell("necora_ota")
     builder = Builder(layout, cell)
+
+    # devices, the stage-1 loop last
     rows = draw_transistors(builder)
     top = draw_stage1_loop(builder, rows)
     well_bottom, well_top = rows["pmos_well"]
     right = max(entry["right"] for name, entry in rows.items()
                 if isinstance(entry, dict) and entry["active"] > well_bottom and entry["active"] < well_top)
     builder.well(ROW_START - 1.0, well_bottom, right + 0.5, well_top)
+
+    # passives above the devices
     top = draw_resistors(builder, top + 1.0)
     top = draw_capacitors(builder, top)
+
     pins = builder.router.finish(0.0, top)
+    if builder.router.next > ROW_START - 2.0:
+        raise RuntimeError("the trunks run into the rows")
     return cell, pins
 
 
