@@ -1,8 +1,11 @@
 CONFIG := signoff/necora.toml
 CORNER ?= tt
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: all typical test signoff check pending generated
+.PHONY: all typical test signoff check pending generated layout
 
 all: typical
 
@@ -14,6 +17,10 @@ typical:
 # bench includes must match their generator (the string netlist is checked by its tests)
 generated:
 	$(PYTHON) tools/gen_selects.py --check
+
+# the drawn core: op-amp, bias and vcm cells placed and joined
+layout:
+	klayout -zz -r layout/necora_core.py
 
 test:
 	$(PYTHON) -m pytest -q tests

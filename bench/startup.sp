@@ -72,7 +72,9 @@ foreach code 0 82
       compose full values 0 1
     end
     if $start = 4
-      tran 1u 3m
+      * uic skips the operating point, which the dead reference makes ill-posed: every node
+      * not held by .ic starts at 0 V, with the supply up from the first step
+      tran 1u 3m uic
       compose times values 0.2e-3 3e-3
       compose full values 0 1
     end

@@ -2,10 +2,4 @@
 xota vdd vss vip vin vop von vcm vwin ibn_ota ibp_ota cmo1 cmi1 sop son necora_ota
 xbias vdd vss ibn_ota ibp_ota ibn_vcm ibp_vcm necora_bias
 xvcm vdd vss ibn_vcm ibp_vcm vcm vwin necora_vcm
-
-* bias and reference routing
-xwibn ibn_ota vss cparasitic c=20f
-xwibp ibp_ota vss cparasitic c=20f
-xwvcm vcm vss cparasitic c=30f
-xwvwin vwin vss cparasitic c=15f
 .ends necora_core
