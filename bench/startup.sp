@@ -11,8 +11,8 @@ vsup vdd 0 pwl(0 {zero_state*vdd} {ramp} {vdd} {dip} {vdd} {dip+1u} {low} {dip+1
 * the reference's own zero-current state: pMOS gates at the rail, nMOS gates at ground.
 * With the supply up from the start (zero_state = 1) the run begins in that state and only
 * the start-up circuit can leave it; from a ramp the values match the unpowered circuit.
-.ic v(xdut.xcore.xbias.pb)={zero_state*vdd} v(xdut.xcore.xbias.pcas)={zero_state*vdd}
-+ v(xdut.xcore.xbias.nb)=0 v(xdut.xcore.xbias.nbc)=0
+.ic v(xdut.xcore.xbias_pb)={zero_state*vdd} v(xdut.xcore.xbias_pcas)={zero_state*vdd}
++ v(xdut.xcore.xbias_nb)=0 v(xdut.xcore.xbias_nbc)=0
 .include bench/selects.inc
 .include bench/dut.inc
 
@@ -26,7 +26,7 @@ xloadp outp 0 cap_cmim w=36.5u l=36.5u
 xloadn outn 0 cap_cmim w=36.5u l=36.5u
 
 .option method=gear reltol=1e-4
-.save v(vdd) i(vsup) v(outp) v(outn) v(vcm) v(xdut.xcore.xbias.start)
+.save v(vdd) i(vsup) v(outp) v(outn) v(vcm) v(xdut.xcore.xbias_start)
 
 .control
 let failed = 0
@@ -93,7 +93,7 @@ foreach code 0 82
       let start_v = 1
       meas tran idd avg i(vsup) from=$&from to=$&at
       meas tran ocm find ocm_error at=$&at
-      meas tran start_v find v(xdut.xcore.xbias.start) at=$&at
+      meas tran start_v find v(xdut.xcore.xbias_start) at=$&at
       let idd_ua = -idd * 1e6
       let ocm_mv = ocm * 1e3
       let bad = (idd_ua lt 20) + (start_v gt 0.3) + full[index] * (abs(ocm_mv) gt 50)

@@ -11,6 +11,9 @@ GAP = 0.8          # active to active between PCells of one row
 RAIL = 1.2         # Metal1 rail over a 1 um tap
 POWER = 4.0        # Metal4 supply rails along the outline
 
+PROBES = ["pb", "pcas", "nb", "nbc", "start"]
+PROBED = {}
+
 
 def number(value):
     return f"{value:g}u"
@@ -364,6 +367,12 @@ def draw(layout):
     pins["vdd"] = power(cell, 0.0, right + 1.0, rail_mid, top, vdd_y, left, right)
     for row, net in ((p2, "ibn_ota"), (p2, "ibn_vcm"), (n2, "ibp_ota"), (n2, "ibp_vcm")):
         pin(cell, row, net, pins)
+
+    # start-up nets that the start-up bench sets and reads, labelled by the level above
+    for net in PROBES:
+        x, levels = spine.x[net], spine.points[net]
+        y = (min(levels) + max(levels)) / 2
+        PROBED[net] = ("Metal3", db.DBox(x - 0.15, y - 0.15, x + 0.15, y + 0.15))
     return cell, pins
 
 

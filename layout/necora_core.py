@@ -86,6 +86,12 @@ def draw(layout):
             continue
         column = ota_pins[net][1]
         label(core, "Metal3", net, (column.left + column.right) / 2, 0.5)
+
+    # start-up nets, named as the extracted netlist names them, so that a bench reaches them
+    # even where no schematic is matched to the layout
+    for net, (metal, shape) in necora_bias.PROBED.items():
+        centre = shape.moved(CHANNEL, bias_y).center()
+        label(core, metal, f"xbias_{net}", centre.x, centre.y)
     return core
 
 
