@@ -1,16 +1,17 @@
 CONFIG := signoff/necora.toml
+CORE_CONFIG := signoff/necora_core.toml
 CORNER ?= tt
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all typical test signoff check pending generated layout
+.PHONY: all typical test signoff check pending generated layout extracted
 
 all: typical
 
 # the amplifier at typical: whole-circuit function and noise
-typical:
+typical: extracted
 	signoff sim $(CONFIG) function --corner $(CORNER)
 	signoff sim $(CONFIG) noise --corner $(CORNER)
 
@@ -22,11 +23,22 @@ generated:
 layout:
 	klayout -zz -r layout/necora_core.py
 
+# the core as the benches simulate it: Magic's extraction with each device's fingers joined
+extracted: layout
+	signoff extract -D merged= $(CORE_CONFIG) necora_core
+	$(PYTHON) tools/merge_fingers.py build/extracted/necora_core.spice build/extracted/necora_core.merged.spice
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# both configurations side by side, so that the core's one-thread DRC overlaps the benches
+signoff: extracted
+	@mkdir -p build
+	signoff run $(CORE_CONFIG) > build/necora_core.signoff.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG); status=$$?; \
+	wait $$core; core_status=$$?; \
+	cat build/necora_core.signoff.log; \
+	[ $$status -eq 0 ] && [ $$core_status -eq 0 ]
 
 pending:
 	@echo "signoff/pending:"

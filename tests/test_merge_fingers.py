@@ -1,0 +1,56 @@
+import pytest
+
+import merge_fingers
+from merge_fingers import NetlistError, merge
+
+FINGERS = [
+    ".subckt cell d g s vss",
+    "X0 d g s vss sg13_lv_nmos ad=0.2p pd=2u as=0.3p ps=3u w=4u l=1u pre_layout=0",
+    "X1 s g d vss sg13_lv_nmos ad=0.5p pd=5u as=0.7p ps=7u w=4u l=1u pre_layout=0",
+    "X2 d g s vss sg13_lv_nmos ad=0.2p pd=2u as=0.3p ps=3u w=4u l=2u pre_layout=0",
+    "C0 d vss 1.5e-15",
+    ".ends",
+]
+
+
+def fields(line):
+    return dict(word.split("=") for word in line.split()[6:])
+
+
+def test_parallel_fingers_join_with_their_orientation():
+    text, fingers, devices = merge(FINGERS)
+    assert (fingers, devices) == (3, 2)
+    joined = fields(text[1])
+    assert text[1].split()[1:6] == ["d", "g", "s", "vss", "sg13_lv_nmos"]
+    assert joined["ng"] == "2"
+    assert float(joined["w"].rstrip("u")) == pytest.approx(8.0)
+    # the second finger is turned round, so its source area lands on d
+    assert float(joined["ad"]) == pytest.approx(0.2e-12 + 0.7e-12)
+    assert float(joined["as"]) == pytest.approx(0.3e-12 + 0.5e-12)
+    assert float(joined["pd"]) == pytest.approx(2e-6 + 7e-6)
+    assert fields(text[2])["l"] == "2u" and fields(text[2])["ng"] == "1"
+    assert text[3] == "C0 d vss 1.5e-15"
+
+
+def test_order_of_fingers_does_not_change_the_result():
+    forward = merge(FINGERS)[0][1]
+    backward = merge([FINGERS[0], FINGERS[2], FINGERS[1]] + FINGERS[3:])[0][1]
+    assert fields(forward) == fields(backward)
+
+
+def test_garbled_device_line_fails():
+    with pytest.raises(NetlistError):
+        merge(["X0 d g s vss sg13_lv_nmos w=4u l=1u ad=0.2p as=0.3p pd=2u"])
+    with pytest.raises(NetlistError):
+        merge(["X0 d g s vss sg13_lv_nmos ad=0.2x pd=2u as=0.3p ps=3u w=4u l=1u"])
+    with pytest.raises(NetlistError):
+        merge(["X0 d g s vss sg13_lv_nmos ad=0.2p pd=2u as=0.3p ps=3u w=4u l=1u ng=2"])
+
+
+def test_file_without_a_subcircuit_fails(tmp_path):
+    empty = tmp_path / "empty.spice"
+    empty.write_text("")
+    with pytest.raises(NetlistError):
+        merge_fingers.main(empty, tmp_path / "out.spice")
+    with pytest.raises(OSError):
+        merge_fingers.main(tmp_path / "missing.spice", tmp_path / "out.spice")
