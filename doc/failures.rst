@@ -50,6 +50,15 @@ Open-loop bias in a scratch bench
    A 1 TΩ dc feedback resistor times about 0.1 nA of gate leakage moved the
    inputs by more than 0.2 V. The bench uses 1 MΩ with 1 F.
 
+Gain margin of 5.8 dB at slow_cold
+   With the loop bench printing gain margins, codes 0, 20 and 41 read
+   5.82 dB, 5.85 dB and 5.95 dB at slow_cold on the schematic, short of
+   6 dB before any extraction. Halving the nulling resistor left them at
+   5.80 dB and took 4° of phase margin, so it was dropped. The string got a
+   1 pF capacitor from the bus to ground, which holds the high-frequency
+   feedback factor at code 0 near 0.5 and gives 7.69 dB (73.1° of phase
+   margin, crossing at 1.15 MHz) at slow_cold.
+
 Bias and vcm
 ------------
 
@@ -138,6 +147,41 @@ Slow operating points in the steps bench
    so the default tolerance costs about 0.003 dB of accuracy in the gains,
    and less in the steps between them.
 
+Zero-current start without an operating point
+   At slow_cold the operating point of the zero-current start failed gmin
+   and source stepping, so its state came from ngspice's transient
+   fallback, and with the 1 pF bus capacitor the run failed outright. That
+   start now runs with ``uic``: the reference nets held by ``.ic`` start in
+   their dead state and every other node at 0 V with the supply up. The
+   start-up fault still fails it (3 ms after the start, 0.36 µA of supply
+   current at slow_cold, with the fault in both schematic and layout).
+
+Probes made into new nodes
+   The headroom bench copies node voltages into bench-level replicas with
+   controlled sources. A node name that the extracted netlist lacks
+   (``xota.sp`` where it says ``xota_sp``) was created anew at 0 V and gave
+   a stack margin of -0.38 V without any error. The bench now checks the
+   order of the stack's nodes and reports an error when they are missing.
+
 Comparisons in control scripts
    ``<`` and ``>`` inside ``let`` are read as redirections. The start-up
    bench uses ``lt`` and ``gt``.
+
+Layout and extraction
+---------------------
+
+Floating resistor bodies
+   Magic's extraction carries the body of every rppd and rhigh unit as a
+   net of its own (167 in the core), tied to ground only through the
+   1e15 Ω that the sign-off tool adds. Newton failed on them and one
+   operating point at fast_hot took 153 s in gmin stepping. ``rshunt=1e12``
+   on every node takes 6 s, as does dropping those nets, at the cost of
+   about 1 pA a node.
+
+One device a finger
+   The extracted core holds 353 MOS instances for 71 in the schematic, and
+   six codes of the steps bench took 70 s at fast_hot against 45 s on the
+   schematic. Joining the fingers of each device (``tools/merge_fingers.py``,
+   widths, areas and perimeters added up) gave 36 s and moved the code-0
+   phase margin at slow_cold by 0.15° (72.51° against 72.66°).
+
