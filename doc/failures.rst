@@ -50,6 +50,29 @@ Open-loop bias in a scratch bench
    A 1 TΩ dc feedback resistor times about 0.1 nA of gate leakage moved the
    inputs by more than 0.2 V. The bench uses 1 MΩ with 1 F.
 
+V1 43 mV low at fast_hot
+   The tail diode sat at its own VGS (0.25 V at fast_hot) while the tail
+   sat at sn (0.43 V), and the kit's nMOS copied 5 % more current at the
+   higher drain voltage. The stage-1 loop turned that into V1 43 mV below
+   vwin. A pair finger gated by vcm now holds the diode's drain at sn, and
+   a follower from its drain drives the tail gate. With the rest of the loop
+   unchanged the headroom bench gave -14 mV at fast_hot.
+
+Sense cascode gated by vwin
+   The cascode of the sense device held its drain at 0.48 V against 0.29 V
+   on the reference diode at fast_hot, which left V1 12 mV low. Its gate is
+   now one nMOS VGS above s1g. Stacking that nMOS diode on the pMOS drop
+   device pushed the reference source into triode at 1.14 V (V1 63 mV high
+   at slow_cold, 62 mV at slow_hot), so the nMOS diode replaces the drop
+   device.
+
+Width mismatch of the sense devices
+   With 0.3 µm sense devices V1 sat within 5 mV of vwin at fast_hot,
+   slow_cold and slow_hot, but ten seeds spread it from -19.8 mV to 7.4 mV
+   at fast_hot. The kit's 4 nm width mismatch alone gives a 0.3 µm device
+   1.3 % of current error. The sense and reference devices are 0.6 µm wide
+   at twice the current, which gives -8.3 mV to 2.4 mV.
+
 Bias and vcm
 ------------
 

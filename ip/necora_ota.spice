@@ -10,26 +10,38 @@ xpp1 v1n vip sp sp sg13_lv_pmos w=112u l=2.3u ng=8           $ fixed by the vcm 
 xpp2 v1p vin sp sp sg13_lv_pmos w=112u l=2.3u ng=8
 xnp1 v1n vip sn vss sg13_lv_nmos w=112u l=2.3u ng=8          $ fixed by the vcm replica
 xnp2 v1p vin sn vss sg13_lv_nmos w=112u l=2.3u ng=8
-xntail sn cmi1 vss vss sg13_lv_nmos w=48u l=8u ng=12         $ 12 times xs1n, 4 um fingers
+xntail sn cmi1 vss vss sg13_lv_nmos w=48u l=8u ng=12         $ 6 times xs1n, 4 um fingers
 
 * stage-1 common-mode loop
 * Every mirror in this loop keeps 4 um fingers, because narrower or wider fingers shift the
 * threshold and a few percent of ratio error moves v1 by tens of millivolts.
-xs1ref s1q ibp vdd vdd sg13_lv_pmos w=12u l=24u ng=3         $ 0.5 uA reference
-xs1qd s1g s1g s1q vdd sg13_lv_pmos w=4u l=2u ng=1            $ drops xs1ref drain to the tail's level
-xs1b s1g s1g s1rb vss sg13_lv_nmos w=16u l=8u ng=4           $ weak inversion, high gm against the sense
-xs1r1 s1rb vwin vss vss sg13_lv_nmos w=0.3u l=18u ng=1       $ triode at 0.1 V, degenerates xs1b
-xs1r2 s1rb vwin vss vss sg13_lv_nmos w=0.3u l=18u ng=1
-xs1a s1ca s1g s1sa vss sg13_lv_nmos w=16u l=8u ng=4           $ matches xs1b
-xs1c s1d vwin s1ca vss sg13_lv_nmos w=8u l=2u ng=2           $ cascode, xs1a sees the drain voltage of xs1b
+xs1ref s1q ibp vdd vdd sg13_lv_pmos w=24u l=24u ng=6         $ 1 uA reference
+xs1cd s1q s1q s1g vss sg13_lv_nmos w=16u l=2u ng=4           $ gate of xs1c, one vgs above s1g
+xs1b s1g s1g s1rb vss sg13_lv_nmos w=32u l=8u ng=8           $ weak inversion, high gm against the sense
+xs1r1 s1rb vwin vss vss sg13_lv_nmos w=0.6u l=18u ng=1       $ triode at 0.1 V, degenerates xs1b
+xs1r2 s1rb vwin vss vss sg13_lv_nmos w=0.6u l=18u ng=1
+xs1a s1ca s1g s1sa vss sg13_lv_nmos w=32u l=8u ng=8          $ matches xs1b
+xs1c s1d s1q s1ca vss sg13_lv_nmos w=16u l=2u ng=4           $ cascode, holds s1ca at s1g
 * The sense devices are kept short. Their gate capacitance feeds v1 straight into s1sa against
 * the sign of their small triode gm, a right-half-plane zero at gm/Cgs that scales with 1/L^2
 * and sat near 300 kHz at l=60u, which cost the loop about 30 degrees.
-xs1s1 s1sa v1p vss vss sg13_lv_nmos w=0.3u l=18u ng=1        $ zero near 3 MHz, matches the reference
-xs1s2 s1sa v1n vss vss sg13_lv_nmos w=0.3u l=18u ng=1
-xs1d s1d s1d vdd vdd sg13_lv_pmos w=4u l=8u ng=1             $ 0.5 uA, long against the vds mismatch
-xs1m cmo1 s1d vdd vdd sg13_lv_pmos w=8u l=8u ng=2            $ doubles the sense current
-xs1n cmo1 cmo1 vss vss sg13_lv_nmos w=4u l=8u ng=1           $ 1 uA diode for the tail
+* They are 0.6 um wide at 1 uA, because the kit's 4 nm width mismatch gives a 0.3 um device
+* 1.3 % of current error, which spread v1 over 27 mV in 10 seeds at fast_hot.
+xs1s1 s1sa v1p vss vss sg13_lv_nmos w=0.6u l=18u ng=1        $ zero near 3 MHz, matches the reference
+xs1s2 s1sa v1n vss vss sg13_lv_nmos w=0.6u l=18u ng=1
+xs1d s1d s1d vdd vdd sg13_lv_pmos w=8u l=8u ng=2             $ 1 uA, long against the vds mismatch
+xs1m s1x s1d vdd vdd sg13_lv_pmos w=16u l=8u ng=4            $ doubles the sense current
+
+* tail diode at the tail's drain voltage
+* The kit's nMOS copies about 5 % more current at the tail's 0.43 V than at a diode's 0.25 V
+* (fast_hot), and the sign of that difference turns at slow_cold. xs1n is therefore no diode.
+* Its drain sits at sn through xs1rep, a pair finger gated by vcm, and the follower xs1f
+* closes the loop from s1x to the tail gate.
+xs1rep s1x vcm s1nd vss sg13_lv_nmos w=37.34u l=2.3u ng=2    $ pair length and current density
+xs1n s1nd cmo1 vss vss sg13_lv_nmos w=8u l=8u ng=2           $ 2 uA, a sixth of the tail
+xs1f vdd s1x cmo1 vss sg13_lv_nmos w=2u l=2u ng=1            $ vgs keeps xs1rep saturated at fast_hot
+xs1fb cmo1 ibn vss vss sg13_lv_nmos w=16u l=4u ng=4          $ 4 uA, drives the tail gate
+xcs1x s1x vss cap_cmim w=41u l=41u                           $ 2.5 pF, 59 deg in the local loop
 
 * stage 2, crossed for a non-inverting path
 * xs2kp and xs2kn let the output loop pull v2 down while v1 sits low and the pair is off, so

@@ -282,24 +282,29 @@ def draw_stage1_loop(builder, rows):
     row = builder.row
     well_bottom, y = rows["pmos_well"]
     rows["s1ref"] = row(y, [
-        dummy("pmos", 4, 24, "vdd"), mos("pmos", 4, 24, 3, "vdd", "s1q", "ibp"), dummy("pmos", 4, 24, "vdd"),
-        2.0, mos("pmos", 4, 2, 1, "s1q", "s1g", "s1g")])
+        dummy("pmos", 4, 24, "vdd"), mos("pmos", 4, 24, 6, "vdd", "s1q", "ibp"), dummy("pmos", 4, 24, "vdd")])
     rows["s1d"] = row(rows["s1ref"]["top"], [
-        dummy("pmos", 4, 8, "vdd"), mos("pmos", 4, 8, 1, "vdd", "s1d", "s1d"),
-        mos("pmos", 4, 8, 2, "vdd", "cmo1", "s1d"), dummy("pmos", 4, 8, "vdd")])
+        dummy("pmos", 4, 8, "vdd"), mos("pmos", 4, 8, 2, "vdd", "s1d", "s1d"),
+        mos("pmos", 4, 8, 4, "vdd", "s1x", "s1d"), dummy("pmos", 4, 8, "vdd")])
     rows["pmos_well"] = (well_bottom, rows["s1d"]["active_top"] + 1.0)
 
     y = rows["pmos_well"][1] + 1.5
     rows["s1n"] = row(y, [
-        dummy("nmos", 4, 8, "vss"), mos("nmos", 4, 8, 4, "s1rb", "s1g", "s1g"),
-        mos("nmos", 4, 8, 4, "s1sa", "s1ca", "s1g"), mos("nmos", 4, 8, 1, "vss", "cmo1", "cmo1"),
+        dummy("nmos", 4, 8, "vss"), mos("nmos", 4, 8, 8, "s1rb", "s1g", "s1g"),
+        mos("nmos", 4, 8, 8, "s1sa", "s1ca", "s1g"), mos("nmos", 4, 8, 2, "vss", "s1nd", "cmo1"),
         mos("nmos", 4, 8, 12, "vss", "sn", "cmi1"), dummy("nmos", 4, 8, "vss")])
     rows["s1sense"] = row(rows["s1n"]["top"], [
-        dummy("nmos", 0.3, 18, "vss"), mos("nmos", 0.3, 18, 1, "vss", "s1rb", "vwin"),
-        mos("nmos", 0.3, 18, 1, "vss", "s1rb", "vwin"), mos("nmos", 0.3, 18, 1, "vss", "s1sa", "v1p"),
-        mos("nmos", 0.3, 18, 1, "vss", "s1sa", "v1n"), dummy("nmos", 0.3, 18, "vss"),
-        2.0, mos("nmos", 4, 2, 2, "s1ca", "s1d", "vwin")])
-    return rows["s1sense"]["top"]
+        dummy("nmos", 0.6, 18, "vss"), mos("nmos", 0.6, 18, 1, "vss", "s1rb", "vwin"),
+        mos("nmos", 0.6, 18, 1, "vss", "s1rb", "vwin"), mos("nmos", 0.6, 18, 1, "vss", "s1sa", "v1p"),
+        mos("nmos", 0.6, 18, 1, "vss", "s1sa", "v1n"), dummy("nmos", 0.6, 18, "vss"),
+        2.0, mos("nmos", 4, 2, 4, "s1ca", "s1d", "s1q"), mos("nmos", 4, 2, 4, "s1g", "s1q", "s1q")])
+
+    # tail diode held at sn, its follower and the follower's sink
+    rows["s1follow"] = row(rows["s1sense"]["top"], [
+        dummy("nmos", 4, 4, "vss"), mos("nmos", 4, 4, 4, "vss", "cmo1", "ibn"), dummy("nmos", 4, 4, "vss"),
+        2.0, mos("nmos", 2, 2, 1, "cmo1", "vdd", "s1x"),
+        2.0, mos("nmos", 18.67, 2.3, 2, "s1nd", "s1x", "vcm")])
+    return rows["s1follow"]["top"]
 
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
@@ -320,7 +325,7 @@ def jog(builder, net, x, y_from, y_track):
 
 def draw_resistors(builder, y0):
     cell = builder.cell
-    nets = ["sop", "z1p", "v1n", "ocm", "son", "z1n", "v1p"]
+    nets = ["sop", "z1p", "v1n", "ocm", "son", "z1n", "v1p", "s1x", "vss"]
     track = {net: y0 + 0.6 + LONG_PITCH * index for index, net in enumerate(nets)}
     right = {}
     body = track[nets[-1]] + 1.4
@@ -362,6 +367,16 @@ def draw_resistors(builder, y0):
         right[top] = max(right[top], x + 2.0)
         right[bottom] = max(right[bottom], x + 8.0)
         x += 16.0
+
+    # compensation of the tail diode loop
+    x += 3.0
+    place(cell, builder.pcell("cmim", w=um(41.0), l=um(41.0)), x, body + 2.0)
+    box(cell, "TopMetal1", x + 1.0, track["s1x"] - 0.82, x + 3.0, body + 4.0)
+    stack(cell, "Metal2", "TopMetal1", x + 2.0, track["s1x"])
+    box(cell, "Metal5", x + 7.5, track["vss"] - 0.3, x + 8.5, body + 2.0)
+    stack(cell, "Metal2", "Metal5", x + 8.0, track["vss"])
+    right["s1x"] = x + 2.0
+    right["vss"] = x + 8.0
 
     for net in nets:
         builder.router.branch(net, track[net], right[net])
