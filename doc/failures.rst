@@ -168,7 +168,13 @@ Slow operating points in the steps bench
    left 8 of the 10 slow_cold samples with no operating point at all. At tt
    that tolerance moved the largest gain error from 0.0226 dB to 0.0194 dB,
    so the default tolerance costs about 0.003 dB of accuracy in the gains,
-   and less in the steps between them.
+   and less in the steps between them. With the extracted core a sample took
+   about 7 minutes at fast_hot. The bench now sweeps the code as a dc source
+   with the input at -1 mV and +1 mV, so that each code's operating point
+   starts from its neighbour's, and takes the gain from the slope. A sample
+   takes 26 s, the slope differs from the 1 kHz gain by at most 0.003 dB (at
+   code 82, from the loop gain) and the steps by less than 0.0003 dB (codes
+   76 to 82 at fast_hot on the extracted core, both ways).
 
 Zero-current start without an operating point
    At slow_cold the operating point of the zero-current start failed gmin

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Write the bench includes that carry 83 select lines: bench/selects.inc and bench/dut.inc."""
+"""Write the bench includes that carry 83 select lines: bench/selects.inc, bench/selects_swept.inc,
+bench/dut.inc and bench/loop_dut.inc."""
 
 import sys
 from pathlib import Path
@@ -23,6 +24,20 @@ def selects():
         out.append(f"esel{code} seldrv{code} 0 vdd 0 {{code=={code} ? 1 : 0}}")
         out.append(f"rsel{code} seldrv{code} sel{code} 1k")
     out.append("ewide widedrv 0 vdd 0 {wide}")
+    out.append("rwide widedrv wide_range 1k")
+    return out
+
+
+def selects_swept():
+    out = [
+        HEADER,
+        "* drivers for a dc sweep of the node code: the line whose number is nearest to v(code) is high,",
+        "* and the range pin is high up to code 41; each line is driven through 1 kOhm",
+    ]
+    for code in range(CODES):
+        out.append(f"bsel{code} seldrv{code} 0 v=v(vdd) * (abs(v(code) - {code}) < 0.5 ? 1 : 0)")
+        out.append(f"rsel{code} seldrv{code} sel{code} 1k")
+    out.append(f"bwide widedrv 0 v=v(vdd) * (v(code) < {CODES // 2 + 0.5} ? 1 : 0)")
     out.append("rwide widedrv wide_range 1k")
     return out
 
@@ -54,7 +69,8 @@ def loop_dut():
 
 def main(check):
     stale = []
-    for name, text in (("selects.inc", selects()), ("dut.inc", dut()), ("loop_dut.inc", loop_dut())):
+    for name, text in (("selects.inc", selects()), ("selects_swept.inc", selects_swept()), ("dut.inc", dut()),
+                       ("loop_dut.inc", loop_dut())):
         path = BENCH / name
         content = "\n".join(text) + "\n"
         if check:
