@@ -92,8 +92,10 @@ First review
      - high
      - The divider is under-compensated on purpose (Cf_ln + Cf_w about
        1.6 pF), and the schematic is budgeted at 65°.
-     - loop bench, locked row ``phase_margin``; on the extracted core once
-       it is drawn (not yet).
+     - loop bench on the extracted core, locked row ``phase_margin``, and
+       row ``gain_margin`` (6 dB or more over codes 0, 20, 41 and 82); the
+       core alone in ``signoff/necora_core.toml``, row
+       ``core_phase_margin``.
 
 Second review
 -------------
@@ -125,3 +127,37 @@ Second review
        pair off). Every ramp, both dips and the zero-current start are run at
        codes 0 and 82 with the source common mode from vcm.
      - startup bench, locked row ``startup``.
+
+Review of the layout plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Once the core is drawn every bench simulates the core extracted from
+       the GDS, so a start-up fault planted in the bias schematic alone no
+       longer reaches the simulation, and the bench's probes of bias nets
+       are lost under a layout fault.
+     - high
+     - The start-up fault is one slip in both the bias schematic and its
+       layout script, rebuilt by ``make extracted``. The start-up nets carry
+       labels in the core's top cell under their extracted names.
+     - fault ``startup_pullup_open`` of ``signoff/necora.toml`` (row
+       ``startup``) in the sign-off run.
+   * - P2
+     - A core-alone phase margin without the feedback capacitors reads about
+       7° at code 0 and cannot pass.
+     - medium
+     - The core-alone bench carries kit-rppd feedback at code 0 and cap_cmim
+       copies of Cf_ln, Cf_w and the bus capacitor, and was compared once
+       with the loop bench.
+     - row ``core_phase_margin`` of ``signoff/necora_core.toml``; the
+       comparison is in the records.
+
