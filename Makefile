@@ -1,8 +1,11 @@
 CONFIG := signoff/necora.toml
 CORNER ?= tt
 PYTHON ?= python3
+RECORDS := build/records
+JOBS ?= 3
 
 .PHONY: all typical test signoff check pending generated
+.PHONY: records crossings thd-mismatch cm-sweep cm-step
 
 all: typical
 
@@ -27,3 +30,9 @@ pending:
 
 check: generated test
 	$(MAKE) signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+# long records, kept in doc/records.rst and never run by CI
+records: crossings thd-mismatch cm-sweep cm-step
+
+crossings:
+	signoff sim records/crossings.toml block_ota block_bias block_vcm block_string headroom startup -j $(JOBS) --out $(RECORDS)/crossings

@@ -106,6 +106,7 @@ meas tran ibn_zero avg i(vsense_n7) from=1.9m to=2m
 meas tran ibp_zero avg i(vsense_p7) from=1.9m to=2m
 let ramps_running = (ibn_fast gt 5e-7) + (ibp_fast gt 5e-7) + (ibn_slow gt 5e-7) + (ibp_slow gt 5e-7) + (ibn_dip gt 5e-7) + (ibp_dip gt 5e-7) + (ibn_zero gt 5e-7) + (ibp_zero gt 5e-7) + (ibn_ota gt 5e-7) + (ibp_ota gt 5e-7)
 let startup_ok = ramps_running gt 9.5
+let starts_failed = 10 - ramps_running
 
 * supply sensitivity, static and at 10 kHz
 meas tran ibn_low avg i(vsense_n5) from=1.1m to=1.2m
@@ -131,7 +132,7 @@ let vload_n_v = vload_n
 let vload_p_v = vdd_6 - vload_p
 
 print iref_ua iown_ua ibn_ota_ua ibp_ota_ua ibn_vcm_ua ibp_vcm_ua idd_ua
-print startup_ok
+print startup_ok starts_failed
 print ibn_ota_dc_pct_v ibp_ota_dc_pct_v ibn_ota_10k_pct_v ibp_ota_10k_pct_v
 print ibn_ota_headroom_pct ibp_ota_headroom_pct vload_n_v vload_p_v
 .endc

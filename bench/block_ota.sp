@@ -9,7 +9,13 @@ vwinsrc vwin 0 {vdd / 2}
 iibn vdd ibn 1u
 iibp ibp 0 1u
 
-xdut vdd 0 vgn vgp outp outn vcm vwin ibn ibp s1cm s1cm outp outn necora_ota
+xdut vdd 0 vgn vgp opa_p opa_n vcm vwin ibn ibp s1cm s1cm outp outn necora_ota
+
+* loop injection at the op-amp outputs, driving side opa_p and opa_n
+vinjp outp opa_p dc 0 ac 0
+vinjn outn opa_n dc 0 ac 0
+iinjp 0 opa_p dc 0 ac 0
+iinjn 0 opa_n dc 0 ac 0
 
 * 200 ohm differential source, common mode at vcm
 ecm srccm 0 vcm 0 1
@@ -46,7 +52,10 @@ let v1cm_v = (v(xdut.v1p) + v(xdut.v1n)) / 2
 let v1cm_offset_mv = (v1cm_v - v(vwin)) * 1000
 let vocm_offset_mv = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1000
 let idd_ua = -i(vsup) * 1e6
-print margin_ptail_v margin_ppair_v margin_npair_v margin_ntail_v
+let margin_tails = (margin_ptail_v + margin_ntail_v - abs(margin_ptail_v - margin_ntail_v)) / 2
+let margin_pairs = (margin_ppair_v + margin_npair_v - abs(margin_ppair_v - margin_npair_v)) / 2
+let stack_margin_min_v = (margin_tails + margin_pairs - abs(margin_tails - margin_pairs)) / 2
+print margin_ptail_v margin_ppair_v margin_npair_v margin_ntail_v stack_margin_min_v
 print v1cm_v v1cm_offset_mv vocm_offset_mv idd_ua
 
 * open-loop gain read across the op-amp pins inside the loop
@@ -60,5 +69,23 @@ meas ac unity_hz when gain_ol_db=0
 let gbw_mhz = 10^(gain_100k_db / 20) * 0.1
 let unity_mhz = unity_hz / 1e6
 print ol_gain_db gbw_mhz unity_mhz
+
+* differential loop gain by Tian's method
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+alter vdiff acmag=0
+alter vinjp acmag=1
+alter vinjn acmag=1
+alter vinjn acphase=180
+ac dec 20 10 1g
+wrdata loop_dm_block_v.txt v(opa_p)
+alter vinjp acmag=0
+alter vinjn acmag=0
+alter iinjp acmag=1
+alter iinjn acmag=1
+alter iinjn acphase=180
+ac dec 20 10 1g
+wrdata loop_dm_block_i.txt i(vinjp)
 .endc
 .end

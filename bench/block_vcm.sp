@@ -44,9 +44,10 @@ let vwin_v = vwin_end
 let vsg_p_v = vsg_p
 let vgs_n_v = vgs_n
 let vcm_first_order_v = (vdd_end - vsg_p + vgs_n) / 2
+let vcm_offset_mv = (vcm_v - vcm_first_order_v) * 1e3
 let idd_ua = -idd * 1e6
 let vcm_settle_ms = t_settle * 1e3
-print vcm_v vwin_v vcm_first_order_v vsg_p_v vgs_n_v idd_ua vcm_settle_ms
+print vcm_v vwin_v vcm_first_order_v vcm_offset_mv vsg_p_v vgs_n_v idd_ua vcm_settle_ms
 
 * supply to vcm and vwin, small signal
 * The nodesets steer this operating point into the running state, and op_running confirms it.
