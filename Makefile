@@ -3,10 +3,10 @@ CORNER ?= tt
 PYTHON ?= python3
 RECORDS := build/records
 JOBS ?= 3
-CM_CORNER ?= slow_cold
+CM_CORNER ?= fast_hot
 
 .PHONY: all typical test signoff check pending generated
-.PHONY: records crossings thd-mismatch cm-sweep cm-step
+.PHONY: records records-tables crossings thd-mismatch cm-sweep cm-step
 
 all: typical
 
@@ -35,15 +35,30 @@ check: generated test
 # long records, kept in doc/records.rst and never run by CI
 records: crossings thd-mismatch cm-sweep cm-step
 
+# signoff sim empties its folder first, so the commit is taken before the run and written after it
+COMMIT = git describe --always --dirty --abbrev=7
+
 crossings:
-	signoff sim records/crossings.toml block_ota block_bias block_vcm block_string headroom startup -j $(JOBS) --out $(RECORDS)/crossings
+	commit=$$($(COMMIT)); signoff sim records/crossings.toml block_ota block_bias block_vcm block_string headroom startup -j $(JOBS) --out $(RECORDS)/crossings; \
+	status=$$?; echo $$commit > $(RECORDS)/crossings/commit; exit $$status
 
 thd-mismatch:
-	signoff sim records/records.toml thd --samples 16 -j $(JOBS) --out $(RECORDS)/thd_mismatch
+	commit=$$($(COMMIT)); signoff sim records/records.toml thd --samples 16 -j $(JOBS) --out $(RECORDS)/thd_mismatch; \
+	status=$$?; echo $$commit > $(RECORDS)/thd_mismatch/commit; exit $$status
 
 # the second corner is the one with the narrowest range in a probe of the four sign-off corners
 cm-sweep:
-	signoff sim records/records.toml cm_sweep --corner tt,$(CM_CORNER) -j $(JOBS) --out $(RECORDS)/cm_sweep
+	commit=$$($(COMMIT)); signoff sim records/records.toml cm_sweep --corner tt,$(CM_CORNER) -j $(JOBS) --out $(RECORDS)/cm_sweep; \
+	status=$$?; echo $$commit > $(RECORDS)/cm_sweep/commit; exit $$status
 
 cm-step:
-	signoff sim records/records.toml cm_step --corner tt,slow_cold -j $(JOBS) --out $(RECORDS)/cm_step
+	commit=$$($(COMMIT)); signoff sim records/records.toml cm_step --corner tt,slow_cold -j $(JOBS) --out $(RECORDS)/cm_step; \
+	status=$$?; echo $$commit > $(RECORDS)/cm_step/commit; exit $$status
+
+# tables of doc/records.rst from the kept run folders
+records-tables:
+	$(PYTHON) tools/records_table.py $(RECORDS)/crossings --config records/crossings.toml --name crossings --command "make crossings"
+	$(PYTHON) tools/records_table.py $(RECORDS)/thd_mismatch --config records/records.toml --name thd-mismatch --command "make thd-mismatch"
+	$(PYTHON) tools/records_table.py $(RECORDS)/cm_sweep --config records/records.toml --name cm-sweep --command "make cm-sweep"
+	$(PYTHON) tools/records_table.py $(RECORDS)/cm_step --config records/records.toml --name cm-step --command "make cm-step" \
+	  --recorded cm_step.ocm_settle_us --recorded cm_step.ocm_overshoot_mv --recorded cm_step.ocm_ring_mv
