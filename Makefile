@@ -46,7 +46,7 @@ thd-mismatch:
 	commit=$$($(COMMIT)); signoff sim records/records.toml thd --samples 16 -j $(JOBS) --out $(RECORDS)/thd_mismatch; \
 	status=$$?; echo $$commit > $(RECORDS)/thd_mismatch/commit; exit $$status
 
-# the second corner is the one with the narrowest range in a probe of the four sign-off corners
+# the second corner had the largest errors when the other sign-off corners were probed at -200 mV and +200 mV
 cm-sweep:
 	commit=$$($(COMMIT)); signoff sim records/records.toml cm_sweep --corner tt,$(CM_CORNER) -j $(JOBS) --out $(RECORDS)/cm_sweep; \
 	status=$$?; echo $$commit > $(RECORDS)/cm_sweep/commit; exit $$status
