@@ -5,8 +5,12 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
+RECORDS := build/records
+JOBS ?= 3
+CM_CORNER ?= fast_hot
 
 .PHONY: all typical test signoff check pending generated layout extracted
+.PHONY: records records-tables crossings thd-mismatch cm-sweep cm-step
 
 all: typical
 
@@ -46,3 +50,34 @@ pending:
 
 check: generated test
 	$(MAKE) signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+# long records, kept in doc/records.rst and never run by CI
+records: crossings thd-mismatch cm-sweep cm-step
+
+# signoff sim empties its folder first, so the commit is taken before the run and written after it
+COMMIT = git describe --always --dirty --abbrev=7
+
+crossings: extracted
+	commit=$$($(COMMIT)); signoff sim records/crossings.toml block_ota block_bias block_vcm block_string headroom startup -j $(JOBS) --out $(RECORDS)/crossings; \
+	status=$$?; echo $$commit > $(RECORDS)/crossings/commit; exit $$status
+
+thd-mismatch: extracted
+	commit=$$($(COMMIT)); signoff sim records/records.toml thd --samples 16 -j $(JOBS) --out $(RECORDS)/thd_mismatch; \
+	status=$$?; echo $$commit > $(RECORDS)/thd_mismatch/commit; exit $$status
+
+# the second corner had the largest errors when the other sign-off corners were probed at -200 mV and +200 mV
+cm-sweep: extracted
+	commit=$$($(COMMIT)); signoff sim records/records.toml cm_sweep --corner tt,$(CM_CORNER) -j $(JOBS) --out $(RECORDS)/cm_sweep; \
+	status=$$?; echo $$commit > $(RECORDS)/cm_sweep/commit; exit $$status
+
+cm-step: extracted
+	commit=$$($(COMMIT)); signoff sim records/records.toml cm_step --corner tt,slow_cold -j $(JOBS) --out $(RECORDS)/cm_step; \
+	status=$$?; echo $$commit > $(RECORDS)/cm_step/commit; exit $$status
+
+# tables of doc/records.rst from the kept run folders
+records-tables:
+	$(PYTHON) tools/records_table.py $(RECORDS)/crossings --config records/crossings.toml --name crossings --command "make crossings"
+	$(PYTHON) tools/records_table.py $(RECORDS)/thd_mismatch --config records/records.toml --name thd-mismatch --command "make thd-mismatch"
+	$(PYTHON) tools/records_table.py $(RECORDS)/cm_sweep --config records/records.toml --name cm-sweep --command "make cm-sweep"
+	$(PYTHON) tools/records_table.py $(RECORDS)/cm_step --config records/records.toml --name cm-step --command "make cm-step" \
+	  --recorded cm_step.ocm_settle_us --recorded cm_step.ocm_overshoot_mv --recorded cm_step.ocm_ring_mv

@@ -1,4 +1,6 @@
 necora_vcm block testbench
+.include ip/necora_bias.spice
+.include ip/necora_vcm.spice
 
 vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd}) ac 1
 xbias vdd 0 ibn_ota ibp_ota ibn_vcm ibp_vcm necora_bias
@@ -44,9 +46,10 @@ let vwin_v = vwin_end
 let vsg_p_v = vsg_p
 let vgs_n_v = vgs_n
 let vcm_first_order_v = (vdd_end - vsg_p + vgs_n) / 2
+let vcm_offset_mv = (vcm_v - vcm_first_order_v) * 1e3
 let idd_ua = -idd * 1e6
 let vcm_settle_ms = t_settle * 1e3
-print vcm_v vwin_v vcm_first_order_v vsg_p_v vgs_n_v idd_ua vcm_settle_ms
+print vcm_v vwin_v vcm_first_order_v vcm_offset_mv vsg_p_v vgs_n_v idd_ua vcm_settle_ms
 
 * supply to vcm and vwin, small signal
 * The nodesets steer this operating point into the running state, and op_running confirms it.

@@ -24,13 +24,25 @@ LOOPS = [
 ]
 
 
-def measure(folder, name):
+def record(folder, name):
+    """Frequency and loop gain of one injection pair."""
     voltage = read_columns(folder / f"loop_{name}_v.txt", 3)
     current = read_columns(folder / f"loop_{name}_i.txt", 3)
     if voltage.shape != current.shape or abs(voltage[:, 0] - current[:, 0]).max() > 1e-6 * voltage[-1, 0]:
         raise RecordError(f"{name}: the two runs have different frequencies")
     gain = loop_gain(voltage[:, 1] + 1j * voltage[:, 2], current[:, 1] + 1j * current[:, 2])
-    return phase_margin(voltage[:, 0], gain) + gain_margin(voltage[:, 0], gain)
+    return voltage[:, 0], gain
+
+
+def measure(folder, name):
+    """Phase margin and the frequency of the first unity crossing."""
+    return phase_margin(*record(folder, name))
+
+
+def measure_both(folder, name):
+    """Phase margin, unity crossing, gain margin in dB and the frequency of its -180 degree crossing."""
+    frequency, gain = record(folder, name)
+    return phase_margin(frequency, gain) + gain_margin(frequency, gain)
 
 
 def worst_common_mode(margins):
@@ -50,7 +62,7 @@ def worst_differential(margins):
 
 
 def main_core(folder):
-    margin, crossing, gain_db, phase_crossing = measure(folder, "dm_c0_wide")
+    margin, crossing, gain_db, phase_crossing = measure_both(folder, "dm_c0_wide")
     print(f"pm_deg = {margin:.2f}")
     print(f"fc_khz = {crossing / 1e3:.2f}")
     print(f"gm_db = {gain_db:.2f}")
@@ -61,7 +73,7 @@ def main(folder):
     margins = {}
     gain_margins = {}
     for name, figure in LOOPS:
-        margin, crossing, gain_db, phase_crossing = measure(folder, name)
+        margin, crossing, gain_db, phase_crossing = measure_both(folder, name)
         margins[name] = margin
         gain_margins[name] = gain_db
         print(f"{figure} = {margin:.2f}")
