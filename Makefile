@@ -9,7 +9,7 @@ RECORDS := build/records
 JOBS ?= 3
 CM_CORNER ?= fast_hot
 
-.PHONY: all typical test signoff check pending generated layout extracted
+.PHONY: all typical test signoff check pending generated layout extracted picture
 .PHONY: records records-tables crossings thd-mismatch cm-sweep cm-step
 
 all: typical
@@ -26,6 +26,10 @@ generated:
 # the drawn core: op-amp, bias and vcm cells placed and joined
 layout:
 	klayout -zz -r layout/necora_core.py
+
+# the picture of the drawn core in the documents
+picture: layout
+	klayout -zz -rd gds=build/gds/necora_core.gds -rd png=doc/necora_core_layout.png -r tools/layout_png.py
 
 # the core as the benches simulate it: Magic's extraction with each device's fingers joined
 extracted: layout

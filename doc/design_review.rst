@@ -30,8 +30,9 @@ First review
      - Both tails are saturated current sources. A separate stage-1
        common-mode loop with triode sense devices holds the V1 common mode at
        the window centre vwin from the replica.
-     - headroom bench, row ``stack_headroom`` at every corner; crossings
-       record (not yet run).
+     - headroom bench, rows ``stack_headroom``, ``v1_window`` (V1 within
+       15 mV of vwin) at every corner and both under mismatch at slow_cold and
+       fast_hot; the crossings in the records.
    * - DR2
      - A vcm replica with two current sources in series puts vcm where the
        difference of two currents sends it, outside the input window.
@@ -54,22 +55,23 @@ First review
      - high
      - vcm is brought out and the driving stage holds its output common mode
        there. The input common-mode requirement is stated with the pins.
-     - function bench (source common mode from vcm, from a supply ramp).
-       Input common-mode sweep not run yet.
+     - function bench (source common mode from vcm, from a supply ramp);
+       the input common-mode sweep in the records (``make cm-sweep``).
    * - DR5
      - Triode sensing of the output common mode leaves triode at full swing
        and makes a 2 kHz common-mode tone.
      - medium
      - The output common mode is sensed by rppd resistors against vcm.
-     - thd bench, locked row ``thd``. THD under mismatch at slow_cold is not
-       run yet.
+     - thd bench, locked row ``thd``; THD at slow_cold over 16 seeds in the
+       records (``make thd-mismatch``).
    * - DR6
      - Cm1 loads the common-mode loops with about 15 pF per side.
      - medium
      - Each common-mode loop is budgeted with that load and measured with
        the other loops closed.
      - loop bench, locked row ``cm_phase_margin`` (output and stage-1 loops at
-       codes 0 and 82). Common-mode step record not run yet.
+       codes 0 and 82); the common-mode step at codes 0 and 82 in the records
+       (``make cm-step``).
    * - DR7
      - Stale charge on Cf_w kicks the output at each range return.
      - medium

@@ -81,7 +81,7 @@ the primitives of `layout/draw.py`. The core measures 329.1 µm by 654.6 µm
 
 ![necora_core](doc/necora_core_layout.png)
 
-The picture is made from the GDS by `tools/layout_png.py`. The start-up nets of
+The picture is made from the GDS by `make picture` (`tools/layout_png.py`). The start-up nets of
 the bias (xbias_pb, xbias_pcas, xbias_nb, xbias_nbc, xbias_start) carry labels
 in the top cell, because the start-up bench sets and reads them and a planted
 layout fault leaves only labelled nets reachable.
