@@ -81,6 +81,10 @@ cm-step: extracted
 # tables of doc/records.rst from the kept run folders
 records-tables:
 	$(PYTHON) tools/records_table.py $(RECORDS)/crossings --config records/crossings.toml --name crossings --command "make crossings"
+	$(PYTHON) tools/records_table.py $(RECORDS)/crossings_core --config records/crossings.toml --name crossings-final \
+	  --command "signoff sim records/crossings.toml block_ota headroom"
+	$(PYTHON) tools/records_table.py $(RECORDS)/crossings_startup --config records/crossings.toml --name crossings-startup \
+	  --command "signoff sim records/crossings.toml startup --corner fs_low_cold,ss_low_cold_rc_bcs"
 	$(PYTHON) tools/records_table.py $(RECORDS)/thd_mismatch --config records/records.toml --name thd-mismatch --command "make thd-mismatch"
 	$(PYTHON) tools/records_table.py $(RECORDS)/cm_sweep --config records/records.toml --name cm-sweep --command "make cm-sweep"
 	$(PYTHON) tools/records_table.py $(RECORDS)/cm_step --config records/records.toml --name cm-step --command "make cm-step" \
