@@ -57,7 +57,7 @@ xs2kn v2n ibn vss vss sg13_lv_nmos w=4u l=8u ng=1
 * stage 3, class A
 * Near the pole pair of stages 2 and 3 the nested Miller zeros lift the loop gain to about
 * beta gm1 / gm3, whatever Cm1 and Cm2 are, so gm3 alone sets the differential gain margin.
-xo3pp vop v2n vdd vdd sg13_lv_pmos w=140u l=0.5u ng=14       $ gm3 about 400 uS, 6 dB of gain margin
+xo3pp vop v2n vdd vdd sg13_lv_pmos w=140u l=0.5u ng=14       $ gm3 about 400 uS
 xo3pn von v2p vdd vdd sg13_lv_pmos w=140u l=0.5u ng=14
 xo3np vop ibn vss vss sg13_lv_nmos w=56u l=4u ng=14          $ 15.6 uA, vdsat 0.13 V
 xo3nn von ibn vss vss sg13_lv_nmos w=56u l=4u ng=14
