@@ -107,7 +107,7 @@ missing, numpy and pytest, and fails when signoff or the kit is absent.
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.2 V rail and ground |
-| inp, inn | analog in | differential input; common mode held at vcm by the driving stage; differential dc at most ±2 mV |
+| inp, inn | analog in | differential input; common mode held at vcm by the driving stage, within vcm - 100 mV and vcm + 150 mV; differential dc at most ±2 mV |
 | outp, outn | analog out | common mode vcm, 0.8 Vpp differential full scale, 2 pF sampling load per side |
 | vcm | analog out | common-mode reference, low-pass filtered; drives MOS gates only |
 | sel0 to sel82 | digital in | one select per tap, active high, exactly one high, shared by both sides |
@@ -116,7 +116,9 @@ missing, numpy and pytest, and fails when signoff or the kit is absent.
 The input carries no coupling capacitor, so the driving stage must hold its
 output common mode at vcm and its differential dc within ±2 mV. At 40 dB that
 dc appears as up to 0.2 V of differential output, which still leaves the
-rated swing.
+rated swing. The common-mode range of the pin row holds the gain error within
+0.1 dB and THD within -74 dB at tt and fast_hot (the input common-mode sweep
+in doc/records.rst, on the extracted core).
 
 ## Files
 
