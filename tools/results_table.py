@@ -76,6 +76,45 @@ def render(table, rows, typical, netlist):
     return out
 
 
+def bench_times(spec_folder, prefix=""):
+    times = {}
+    for bench in sorted(path for path in spec_folder.iterdir() if path.is_dir()):
+        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
+            stamps = [item.stat().st_mtime for item in run.iterdir() if item.is_file()]
+            if not stamps:
+                raise TableError(f"{run}: no files")
+            times.setdefault(prefix + bench.name, []).append(max(stamps) - min(stamps))
+    return times
+
+
+def run_times(run_folder):
+    """Wall time of each run by bench, from the first and last files written in its folder,
+    with the reruns of the planted faults under their own names."""
+    times = bench_times(run_folder / "spec")
+    faults = run_folder / "faults"
+    if faults.is_dir():
+        for fault in sorted(path for path in faults.iterdir() if path.is_dir()):
+            spec = fault / "run" / "spec"
+            if spec.is_dir():
+                times.update(bench_times(spec, prefix=f"fault {fault.name}: "))
+    if not times:
+        raise TableError(f"{run_folder}: no runs")
+    return times
+
+
+def render_times(times):
+    out = ["| Bench | Runs | Median run (s) | All runs (min) |", "|---|---|---|---|"]
+    total = 0.0
+    for bench, values in sorted(times.items()):
+        values = sorted(values)
+        middle = len(values) // 2
+        median = values[middle] if len(values) % 2 else (values[middle - 1] + values[middle]) / 2
+        total += sum(values)
+        out.append(f"| {bench} | {len(values)} | {median:.0f} | {sum(values) / 60:.1f} |")
+    out.append(f"| all | {sum(len(values) for values in times.values())} | | {total / 60:.1f} |")
+    return out
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, nargs="?", default=ROOT / "build" / "signoff" / "necora")
@@ -83,12 +122,18 @@ def main():
     parser.add_argument("--readme", type=Path, default=ROOT / "README.md")
     parser.add_argument("--label", required=True, help="which run made the figures")
     parser.add_argument("--section", default="results", help="name of the marked section of the README")
-    parser.add_argument("--netlist", required=True, help="what the rows were simulated on")
+    parser.add_argument("--netlist", help="what the rows were simulated on")
+    parser.add_argument("--times", action="store_true", help="write the run times of the run's benches instead")
     args = parser.parse_args()
     begin, end = BEGIN.format(section=args.section), END.format(section=args.section)
-    table = read_table(args.run / "spec" / "table.md")
-    typical = typical_values(args.run / "spec" / "values.csv")
-    lines = [begin, "", args.label, ""] + render(table, rows_of(args.config), typical, args.netlist) + ["", end]
+    if args.times:
+        lines = [begin, "", args.label, ""] + render_times(run_times(args.run)) + ["", end]
+    else:
+        if not args.netlist:
+            raise TableError("--netlist is needed for a results table")
+        table = read_table(args.run / "spec" / "table.md")
+        typical = typical_values(args.run / "spec" / "values.csv")
+        lines = [begin, "", args.label, ""] + render(table, rows_of(args.config), typical, args.netlist) + ["", end]
     text = args.readme.read_text()
     if begin not in text or end not in text:
         raise TableError(f"{args.readme}: markers missing")
