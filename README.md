@@ -42,7 +42,9 @@ the drawn core with DRC, LVS and extraction and runs one row on the core alone.
 
 The amplifier is inverting: outp - outn = -G (inp - inn). Code k has the gain
 G_k = -1 + 0.5 k dB and its tap at R_in(k) = R_T / (1 + 10^(G_k/20)) with
-R_T = 1.01 MΩ per side.
+R_T = 1.01 MΩ per side. Each op-amp input bus (vgp, vgn) also carries a 1 pF
+capacitor to ground in the string, which holds the loop's high-frequency
+feedback factor near 0.5 at code 0 and leaves 7 dB of gain margin.
 
 ## Results
 
