@@ -1,8 +1,6 @@
 import os
 import sys
 
-import klayout.db as db
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import box, label, new_layout, place, via, write  # noqa: E402
 import necora_bias  # noqa: E402
