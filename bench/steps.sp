@@ -26,8 +26,8 @@ option numdgt=12
 
 * pin-to-pin gain at every code from the slope between -1 mV and +1 mV of input
 * The code is swept as a dc source, so each code's operating point starts from its neighbour's
-* instead of from zero. The slope differs from the 1 kHz gain by at most 0.003 dB at code 82
-* and the steps by less than 0.0003 dB.
+* instead of from zero. The slope differs from the 1 kHz gain by at most 0.006 dB (code 82,
+* slow_cold) and the steps by at most 0.0005 dB.
 dc vdiff -1m 1m 2m vcode 0 82 1
 let output = v(outp) - v(outn)
 let input = v(inp) - v(inn)

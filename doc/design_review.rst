@@ -163,3 +163,38 @@ Review of the layout plan
      - row ``core_phase_margin`` of ``signoff/necora_core.toml``; the
        comparison is in the records.
 
+Review of the changes since the first landing
+---------------------------------------------
+
+The changes to the op-amp's stage-1 loop, the bus capacitor, the steps bench,
+the finger merge of the extracted core and the headroom and start-up benches
+were reviewed by a reviewer who had no part in them, with runs on the
+extracted core. No case fails a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3.1
+     - The finger merge joins xs1r1 and xs1r2, two schematic devices in
+       parallel, into one device, so a mismatch run draws one width error
+       for both. The spread of V1 over the seeds reads about 1 mV narrower
+       than the schematic's (worst -7.9 mV against ±15 mV).
+     - low
+     - Not fixed yet: the merge has to keep apart the fingers of separate
+       schematic devices. Listed on ``signoff/pending``.
+     - row ``v1_window_mismatch``; a test of the merge with two separate
+       parallel devices is still to be written.
+   * - R3.2
+     - The steps bench claimed that the dc slope is within 0.003 dB of the
+       1 kHz gain, checked at fast_hot only. At slow_cold code 82 differs by
+       0.0058 dB; the steps differ by at most 0.0005 dB.
+     - low
+     - The stated bounds are corrected.
+     - the comparison in doc/failures.rst (steps bench).
+

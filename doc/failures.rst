@@ -172,9 +172,10 @@ Slow operating points in the steps bench
    about 7 minutes at fast_hot. The bench now sweeps the code as a dc source
    with the input at -1 mV and +1 mV, so that each code's operating point
    starts from its neighbour's, and takes the gain from the slope. A sample
-   takes 26 s, the slope differs from the 1 kHz gain by at most 0.003 dB (at
-   code 82, from the loop gain) and the steps by less than 0.0003 dB (codes
-   76 to 82 at fast_hot on the extracted core, both ways).
+   takes 26 s. On the extracted core the slope differs from the 1 kHz gain by
+   at most 0.0026 dB at fast_hot (codes 76 to 82) and 0.0058 dB at slow_cold
+   (code 82, from the loop gain), and the steps by at most 0.0005 dB (codes
+   0, 1, 2, 20, 40 to 42, 60, 81 and 82 at slow_cold and fast_hot).
 
 Zero-current start without an operating point
    At slow_cold the operating point of the zero-current start failed gmin
