@@ -34,7 +34,8 @@ picture: layout
 # the core as the benches simulate it: Magic's extraction with each device's fingers joined
 extracted: layout
 	signoff extract -D merged= $(CORE_CONFIG) necora_core
-	$(PYTHON) tools/merge_fingers.py build/extracted/necora_core.spice build/extracted/necora_core.merged.spice
+	$(PYTHON) tools/merge_fingers.py build/extracted/necora_core.spice build/extracted/necora_core.merged.spice \
+	  --top necora_core --schematic ip/necora_core.spice ip/necora_ota.spice ip/necora_bias.spice ip/necora_vcm.spice
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -186,10 +186,11 @@ extracted core. No case fails a row.
        for both. The spread of V1 over the seeds reads about 1 mV narrower
        than the schematic's (worst -7.9 mV against ±15 mV).
      - low
-     - Not fixed yet: the merge has to keep apart the fingers of separate
-       schematic devices. Listed on ``signoff/pending``.
-     - row ``v1_window_mismatch``; a test of the merge with two separate
-       parallel devices is still to be written.
+     - The merge reads the schematic and keeps the fingers of separate
+       schematic devices on the same nets apart, with the schematic's finger
+       counts.
+     - row ``v1_window_mismatch``; tests/test_merge_fingers.py (two separate
+       parallel devices stay two).
    * - R3.2
      - The steps bench claimed that the dc slope is within 0.003 dB of the
        1 kHz gain, checked at fast_hot only. At slow_cold code 82 differs by

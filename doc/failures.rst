@@ -214,4 +214,8 @@ One device a finger
    schematic. Joining the fingers of each device (``tools/merge_fingers.py``,
    widths, areas and perimeters added up) gave 36 s and moved the code-0
    phase margin at slow_cold by 0.15° (72.51° against 72.66°).
+   A review found that the merge also joined xs1r1 and xs1r2, two schematic
+   devices in parallel, so a mismatch run drew one width error for both. The
+   merge now reads the schematic and deals the fingers of such a group out
+   to as many devices as the schematic has.
 

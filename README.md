@@ -51,7 +51,7 @@ feedback factor near 0.5 at code 0 and leaves 7 dB of gain margin.
 The tables are written by `tools/results_table.py` from the `spec/table.md` and
 `spec/values.csv` of each configuration's run. In `signoff/necora.toml` every
 bench simulates the core extracted from its layout (Magic, capacitance only,
-fingers of each device joined by `tools/merge_fingers.py`) with the strings as
+fingers of each schematic device joined by `tools/merge_fingers.py`) with the strings as
 schematic, so signoff's status reads "on the schematic" for the strings' sake.
 Typical is the worst value at tt over its mismatch samples. The model does not
 exist yet.
