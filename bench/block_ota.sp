@@ -4,7 +4,7 @@ necora_ota block bench, 40 dB loop
 
 vsup vdd 0 {vdd}
 
-* bias and references, ideal until the bias and vcm cells are in
+* bias and references ideal, so that the op-amp is seen alone
 vcmsrc vcm 0 {vcmref}
 vwinsrc vwin 0 {vdd / 2}
 iibn vdd ibn 1u

@@ -20,7 +20,8 @@ xloadn outn 0 cap_cmim w=36.5u l=36.5u
 * Device probes do not survive extraction, so each stack device is copied at bench level with
 * its own terminal voltages and only the copy is probed. The copies draw no current from the core.
 * The nets carry the extracted core's names (xota_sp). A name that the netlist lacks would be
-* made anew by these sources and read 0 V, so the control block checks the stack's order first.
+* made anew by these sources and read 0 V, so the control block checks the stack's order and
+* that both tail gates sit between the rails first.
 eptail_d ptail_d 0 xdut.xcore.xota_sp 0 1
 eptail_g ptail_g 0 xdut.xcore.ibp_ota 0 1
 eptail_s ptail_s 0 vdd 0 1
@@ -41,7 +42,7 @@ xrntail np1_s ntail_g 0 0 sg13_lv_nmos w=48u l=8u ng=12
 
 .option method=gear reltol=1e-4
 .save v(vdd) v(vcm) v(xdut.xcore.vwin) v(xdut.xcore.xota_v1p) v(xdut.xcore.xota_v1n)
-.save v(xdut.xcore.xota_sp) v(xdut.xcore.xota_sn)
+.save v(xdut.xcore.xota_sp) v(xdut.xcore.xota_sn) v(xdut.s1cm) v(xdut.xcore.ibp_ota)
 .save @n.xrptail.nsg13_lv_pmos[vdss] @n.xrpp1.nsg13_lv_pmos[vdss] @n.xrpp2.nsg13_lv_pmos[vdss]
 .save @n.xrnp1.nsg13_lv_nmos[vdss] @n.xrnp2.nsg13_lv_nmos[vdss] @n.xrntail.nsg13_lv_nmos[vdss]
 
@@ -56,6 +57,7 @@ let sn = v(xdut.xcore.xota_sn)[last]
 let v1p = v(xdut.xcore.xota_v1p)[last]
 let v1n = v(xdut.xcore.xota_v1n)[last]
 let order = (sp gt v(vcm)[last]) * (sn lt v(vcm)[last]) * (v1p gt sn) * (v1p lt sp) * (v1n gt sn) * (v1n lt sp)
+let order = order * (v(xdut.s1cm)[last] gt 0.1) * (v(xdut.xcore.ibp_ota)[last] lt v(vdd)[last] - 0.1)
 if order = 0
   echo "Error: the stack nodes of the core were not found or are out of order"
 end

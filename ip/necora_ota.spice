@@ -186,7 +186,7 @@ xcm1p_3 vop z1p cap_cmim w=36.5u l=36.5u
 xcm1p_4 vop z1p cap_cmim w=36.5u l=36.5u
 xcm1p_5 vop z1p cap_cmim w=36.5u l=36.5u
 xcm1p_6 vop z1p cap_cmim w=36.5u l=36.5u
-xrz1p z1p v1n vss rppd w=1u l=5u                             $ 1.3 kohm, more trades phase for gain margin
+xrz1p z1p v1n vss rppd w=1u l=5u                             $ 1.3 kohm, half of it cost 4 deg for no gain margin
 xcm1n_1 von z1n cap_cmim w=36.5u l=36.5u
 xcm1n_2 von z1n cap_cmim w=36.5u l=36.5u
 xcm1n_3 von z1n cap_cmim w=36.5u l=36.5u
