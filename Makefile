@@ -10,7 +10,7 @@ JOBS ?= 3
 CM_CORNER ?= fast_hot
 
 .PHONY: all typical test signoff check pending generated layout extracted picture
-.PHONY: records records-tables crossings thd-mismatch cm-sweep cm-step
+.PHONY: records records-tables crossings thd-mismatch cm-sweep cm-step model-params
 
 all: typical
 
@@ -90,3 +90,11 @@ records-tables:
 	$(PYTHON) tools/records_table.py $(RECORDS)/cm_sweep --config records/records.toml --name cm-sweep --command "make cm-sweep"
 	$(PYTHON) tools/records_table.py $(RECORDS)/cm_step --config records/records.toml --name cm-step --command "make cm-step" \
 	  --recorded cm_step.ocm_settle_us --recorded cm_step.ocm_overshoot_mv --recorded cm_step.ocm_ring_mv
+
+# the model's typical parameters, from the model bench at tt on the extracted core
+model-params: extracted
+	commit=$$($(COMMIT)); signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model_params; \
+	status=$$?; [ $$status -eq 0 ] || exit $$status; \
+	{ sed -n 1p build/model_params/spec/model/tt/necora.params; \
+	  echo "# copied to model/necora_tt.params by make model-params, from the run of $$commit"; \
+	  sed 1d build/model_params/spec/model/tt/necora.params; } > model/necora_tt.params

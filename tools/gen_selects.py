@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Write the bench includes that carry 83 select lines: bench/selects.inc, bench/selects_swept.inc,
-bench/dut.inc and bench/loop_dut.inc."""
+bench/dut.inc, bench/loop_dut.inc and the model bench's bench/model_core_dut.inc and
+bench/model_string_dut.inc."""
 
 import sys
 from pathlib import Path
@@ -67,10 +68,35 @@ def loop_dut():
     ]
 
 
+def model_core_dut():
+    """The core with both strings as its load, the buses apart from the op-amp inputs."""
+    names = [f"sel{code}" for code in range(CODES)]
+    return [
+        HEADER,
+        "xcore vdd 0 vip vin outp outn vcm s1cm s1cm outp outn necora_core",
+        "xstringp srcp outp busp vcm wide_range vdd 0",
+        *wrapped(names),
+        "+ necora_string",
+        "xstringn srcn outn busn vcm wide_range vdd 0",
+        *wrapped(names),
+        "+ necora_string",
+    ]
+
+
+def model_string_dut():
+    return [
+        HEADER,
+        "xstring in out bus vcm wide_range vdd 0",
+        *wrapped([f"sel{code}" for code in range(CODES)]),
+        "+ necora_string",
+    ]
+
+
 def main(check):
     stale = []
     for name, text in (("selects.inc", selects()), ("selects_swept.inc", selects_swept()), ("dut.inc", dut()),
-                       ("loop_dut.inc", loop_dut())):
+                       ("loop_dut.inc", loop_dut()), ("model_core_dut.inc", model_core_dut()),
+                       ("model_string_dut.inc", model_string_dut())):
         path = BENCH / name
         content = "\n".join(text) + "\n"
         if check:

@@ -1,0 +1,333 @@
+#!/usr/bin/env python3
+"""Command benches of the real-number model.
+
+`model_bench.py gain` takes the model's parameters from the string and the core at the corner that
+signoff sets, runs the model in Icarus at every code and the whole amplifier on transistors at
+every code, and prints model.gain_error_db. `model_bench.py law` takes only the string at the
+corner and prints the model's largest error against the -1 + 0.5 k dB law."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CODES = 83
+BOLTZMANN = 1.380649e-23
+NOISE_BAND = (100.0, 10e3)
+SOURCE_OHM = 100.0
+ONE_POLE_HZ = 100e3
+DEFAULTS = ROOT / "model" / "necora_tt.params"
+
+
+class BenchError(Exception):
+    pass
+
+
+# reading ngspice output
+
+def read_table(path, columns):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path.name}: missing")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if not set(columns) <= set(names):
+        raise BenchError(f"{path.name}: header {names} lacks {columns}")
+    try:
+        rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
+    except ValueError as error:
+        raise BenchError(f"{path.name}: unparsed line ({error})") from error
+    if not rows or any(len(row) != len(names) for row in rows):
+        raise BenchError(f"{path.name}: empty or ragged")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path.name}: a value is not finite")
+    return {name: data[:, names.index(name)] for name in columns}
+
+
+def printed(log, name):
+    """The value of `name = number` in an ngspice log; the last one wins."""
+    value = None
+    for line in log.split("\n"):
+        words = line.split()
+        if len(words) == 3 and words[0] == name and words[1] == "=":
+            value = float(words[2])
+    if value is None or not math.isfinite(value):
+        raise BenchError(f"{name} not printed")
+    return value
+
+
+# figures from the block runs
+
+def slopes(code, value, step):
+    """Per code, the change of value between the two ends of the dc sweep, over the step.
+    The sweep runs the inner source fastest, so each code holds two points."""
+    code = np.rint(code).astype(int)
+    result = np.full(CODES, np.nan)
+    for k in range(CODES):
+        points = value[code == k]
+        if len(points) != 2:
+            raise BenchError(f"code {k}: {len(points)} sweep points, not 2")
+        result[k] = (points[1] - points[0]) / step
+    return result
+
+
+def string_resistances(code, tap, current, step=2e-3):
+    """Input and feedback resistance of each tap: the sweep moves the input end by step with the
+    output end and the tap's load still, so the tap divides as rf / (ri + rf)."""
+    share = slopes(code, tap, step)
+    total = step / np.abs(slopes(code, current, 1.0))
+    if np.any(share <= 0) or np.any(share >= 1):
+        raise BenchError("tap share outside (0, 1)")
+    return (1 - share) * total, share * total
+
+
+def crossing(frequency, magnitude, level):
+    """First frequency at which magnitude falls through level, interpolated in log-log."""
+    below = np.nonzero(magnitude < level)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise BenchError(f"no crossing of {level:g}")
+    i = below[0]
+    f0, f1 = np.log(frequency[i - 1]), np.log(frequency[i])
+    m0, m1 = np.log(magnitude[i - 1]), np.log(magnitude[i])
+    return float(np.exp(f0 + (np.log(level) - m0) * (f1 - f0) / (m1 - m0)))
+
+
+def one_pole_gbw(frequency, magnitude, at=ONE_POLE_HZ):
+    """Gain-bandwidth product read where the loop has one pole. The three-stage gain flattens
+    above about 2 MHz, so its unity crossing overstates the closed-loop bandwidth."""
+    return float(np.exp(np.interp(np.log(at), np.log(frequency), np.log(magnitude)))) * at
+
+
+def noise_fit(frequency, density, band=NOISE_BAND):
+    """White density and 1/f corner of density^2 = white^2 (1 + corner / f), by least squares
+    in relative error over the band."""
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if inside.sum() < 4:
+        raise BenchError("too few noise points in the band")
+    f, power = frequency[inside], density[inside] ** 2
+    basis = np.stack([np.ones_like(f), 1 / f], axis=1) / power[:, None]
+    (white, flicker), *_ = np.linalg.lstsq(basis, np.ones_like(f), rcond=None)
+    if white <= 0 or flicker < 0:
+        raise BenchError("noise fit gives a negative part")
+    return math.sqrt(white), flicker / white
+
+
+def worst_error(first, second):
+    """Largest absolute difference and the code where it falls."""
+    error = np.abs(np.asarray(first) - np.asarray(second))
+    if len(error) != CODES or not np.all(np.isfinite(error)):
+        raise BenchError("gain lists incomplete")
+    code = int(np.argmax(error))
+    return float(error[code]), code
+
+
+def law_db(code):
+    return -1.0 + 0.5 * code
+
+
+# parameter files
+
+def read_params(path):
+    params = {}
+    for number, line in enumerate(Path(path).read_text().split("\n"), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        try:
+            name, index, value = words[0], int(words[1]), float(words[2])
+        except (IndexError, ValueError) as error:
+            raise BenchError(f"{path}:{number}: unparsed line") from error
+        if len(words) != 3:
+            raise BenchError(f"{path}:{number}: unparsed line")
+        params[(name, index)] = value
+    return params
+
+
+def write_params(path, params, note):
+    lines = [f"# generated by tools/model_bench.py {note}"]
+    for (name, index), value in params.items():
+        lines.append(f"{name} {index} {value:.9g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# running the tools
+
+def spiceinit(folder):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = [f"osdi {kit / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    lines += ["set num_threads=1", "set ng_nomodcheck", "set norefvalue",
+              f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def ngspice(folder, deck, name, params=None):
+    """Runs a bench deck of the project with the corner's header and netlist in front."""
+    lines = (ROOT / deck).read_text().split("\n")
+    text = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    if params:
+        text.append(".param " + " ".join(f"{key}={value:.9g}" for key, value in params.items()))
+    text += lines[1:]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(text))
+    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(log)
+    if run.returncode != 0 or failed(log):
+        raise BenchError(f"{name}: ngspice failed, see {name}.log")
+    return log
+
+
+def failed(log):
+    """An ngspice error, an interrupted analysis or a vector that a line asked for and did not get."""
+    for line in log.split("\n"):
+        text = line.strip().lower()
+        if text.startswith("error") or "interrupted" in text or "checkvalid" in text or "no such vector" in text:
+            return True
+    return False
+
+
+def icarus(folder, params_file, rsource):
+    model = ROOT / "model"
+    binary = folder / "gain_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(model / "necora.sv"), str(model / "gain_tb.sv")],
+                   check=True, capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", str(binary), f"+params={params_file}", f"+rsource={rsource:g}",
+                          f"+vdd={float(os.environ['SIGNOFF_VDD']):g}"],
+                         cwd=folder, capture_output=True, text=True)
+    (folder / "gain_tb.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError("gain_tb: failed, see gain_tb.log")
+    return parse_gains(run.stdout)
+
+
+def parse_gains(text):
+    """Lines `code K gain_db G` for every code; lines starting with # are comments."""
+    gains = {}
+    for line in text.split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if len(words) != 4 or words[0] != "code" or words[2] != "gain_db":
+            raise BenchError(f"gain_tb: unparsed line {line!r}")
+        try:
+            gains[int(words[1])] = float(words[3])
+        except ValueError as error:
+            raise BenchError(f"gain_tb: unparsed line {line!r}") from error
+    if sorted(gains) != list(range(CODES)):
+        raise BenchError("gain_tb: not every code printed")
+    return np.array([gains[k] for k in range(CODES)])
+
+
+# the benches
+
+def string_params(folder, vcm):
+    log = ngspice(folder, "bench/model_string.sp", "model_string", {"vcm_dc": vcm})
+    sweep = read_table(folder / "model_string_sweep.txt", ["code", "tap", "current"])
+    ri, rf = string_resistances(sweep["code"], sweep["tap"], sweep["current"])
+    params = {}
+    for k in range(CODES):
+        params[("ri_ohm", k)] = ri[k]
+    for k in range(CODES):
+        params[("rf_ohm", k)] = rf[k]
+    params[("cf_low_f", 0)] = printed(log, "cf_low")
+    params[("cf_wide_f", 0)] = printed(log, "cf_wide")
+    return params
+
+
+def core_params(folder):
+    log = ngspice(folder, "bench/model_core.sp", "model_core")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vcm = printed(log, "vcm_dc")
+    gain = read_table(folder / "model_core_gain.txt", ["frequency", "gain_re", "gain_im"])
+    magnitude = np.hypot(gain["gain_re"], gain["gain_im"])
+    noise = read_table(folder / "model_core_noise.txt", ["frequency", "inoise_spectrum"])
+    white, corner = noise_fit(noise["frequency"], noise["inoise_spectrum"])
+    supply = read_table(folder / "model_core_supply.txt", ["frequency", "vcm_re", "vcm_im", "outcm_re"])
+    ratio = supply["vcm_re"][0]
+    pole = crossing(supply["frequency"], np.hypot(supply["vcm_re"], supply["vcm_im"]), abs(ratio) / math.sqrt(2))
+    return vcm, {
+        ("a0_db", 0): 20 * math.log10(magnitude[0]),
+        ("gbw_hz", 0): one_pole_gbw(gain["frequency"], magnitude),
+        ("en_white_v", 0): white,
+        ("en_corner_hz", 0): corner,
+        ("vcm_ratio", 0): ratio,
+        ("vcm_offset_v", 0): vcm - ratio * vdd,
+        ("vcm_tau_s", 0): 1 / (2 * math.pi * pole),
+        ("outcm_offset_v", 0): printed(log, "outcm_dc") - vcm,
+        ("temp_c", 0): float(os.environ["SIGNOFF_TEMP"]),
+    }
+
+
+def transistor_gains(folder):
+    log = ngspice(folder, "bench/model_amp.sp", "model_amp")
+    sweep = read_table(folder / "model_amp_sweep.txt", ["code", "output", "pins", "source"])
+    output = slopes(sweep["code"], sweep["output"], 1.0)
+    from_source = output / slopes(sweep["code"], sweep["source"], 1.0)
+    from_pins = output / slopes(sweep["code"], sweep["pins"], 1.0)
+    return 20 * np.log10(np.abs(from_source)), 20 * np.log10(np.abs(from_pins)), log
+
+
+def bench_gain(folder):
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    vcm, params = core_params(folder)
+    params.update(string_params(folder, vcm))
+    params_file = folder / "necora.params"
+    write_params(params_file, params, f"from the core and string runs at {corner}")
+
+    model_source = icarus(folder, params_file, SOURCE_OHM)
+    model_pins = icarus(folder, params_file, 0.0)
+    transistors_source, transistors_pins, log = transistor_gains(folder)
+    error, code = worst_error(model_source, transistors_source)
+    error_pins, code_pins = worst_error(model_pins, transistors_pins)
+
+    table = ["code transistors_db model_db"]
+    table += [f"{k} {transistors_source[k]:.6f} {model_source[k]:.6f}" for k in range(CODES)]
+    (folder / "model_gain.txt").write_text("\n".join(table) + "\n")
+
+    print(f"gain_error_db = {error:.5f}")
+    print(f"gain_error_code = {code}")
+    print(f"gain_error_pins_db = {error_pins:.5f}")
+    print(f"gain_error_pins_code = {code_pins}")
+    for name in ("a0_db", "gbw_hz", "en_white_v", "en_corner_hz", "vcm_ratio", "vcm_tau_s", "cf_low_f", "cf_wide_f"):
+        print(f"{name} = {params[(name, 0)]:.6g}")
+    print(f"noise_c82_transistors_uv = {printed(log, 'noise_c82_uv'):.4f}")
+    print(f"noise_c0_transistors_uv = {printed(log, 'noise_c0_uv'):.4f}")
+
+
+def bench_law(folder):
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    params = read_params(DEFAULTS)
+    params[("temp_c", 0)] = float(os.environ["SIGNOFF_TEMP"])
+    vcm = params[("vcm_ratio", 0)] * float(os.environ["SIGNOFF_VDD"]) + params[("vcm_offset_v", 0)]
+    params.update(string_params(folder, vcm))
+    params_file = folder / "necora.params"
+    write_params(params_file, params, f"from the string run at {corner}, the rest from {DEFAULTS.name}")
+
+    gains = icarus(folder, params_file, 0.0)
+    error, code = worst_error(gains, [law_db(k) for k in range(CODES)])
+    print(f"law_error_db = {error:.5f}")
+    print(f"law_error_code = {code}")
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in ("gain", "law"):
+        print("usage: model_bench.py gain|law", file=sys.stderr)
+        return 2
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    spiceinit(folder)
+    try:
+        (bench_gain if argv[0] == "gain" else bench_law)(folder)
+    except (BenchError, subprocess.CalledProcessError, KeyError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
