@@ -11,6 +11,7 @@ CM_CORNER ?= fast_hot
 
 .PHONY: all typical test signoff check pending generated layout extracted picture
 .PHONY: records records-tables crossings thd-mismatch cm-sweep cm-step
+.PHONY: offset-record datasheet-plots datasheet-table
 
 all: typical
 
@@ -78,6 +79,11 @@ cm-sweep: extracted
 cm-step: extracted
 	commit=$$($(COMMIT)); signoff sim records/records.toml cm_step --corner tt,slow_cold -j $(JOBS) --out $(RECORDS)/cm_step; \
 	status=$$?; echo $$commit > $(RECORDS)/cm_step/commit; exit $$status
+
+# untrimmed offset over ten seeds at typical, for the datasheet
+offset-record: extracted
+	commit=$$($(COMMIT)); signoff sim records/records.toml offset_mismatch --corner tt --samples 10 -j $(JOBS) --out $(RECORDS)/offset; \
+	status=$$?; echo $$commit > $(RECORDS)/offset/commit; exit $$status
 
 # tables of doc/records.rst from the kept run folders
 records-tables:

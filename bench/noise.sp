@@ -29,5 +29,10 @@ print vn_in_uv vn_out_uv
 setplot noise1
 let vn_1k_nv = inoise_spectrum[20] * 1e9
 print vn_1k_nv
+
+* input-referred density for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.txt inoise_spectrum
 .endc
 .end

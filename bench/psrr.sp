@@ -28,5 +28,12 @@ print psrr_db vcm_ripple_db
 ac lin 1 2.56meg 2.56meg
 let psrr_2m56_db = -db((v(outp) - v(outn)) / v(vdd))
 print psrr_2m56_db
+
+* rejection from 10 Hz to 10 MHz for the datasheet
+ac dec 10 10 10meg
+let rejection_db = -db((v(outp) - v(outn)) / v(vdd))
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_sweep.txt rejection_db
 .endc
 .end
