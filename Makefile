@@ -96,3 +96,16 @@ records-tables:
 	$(PYTHON) tools/records_table.py $(RECORDS)/cm_sweep --config records/records.toml --name cm-sweep --command "make cm-sweep"
 	$(PYTHON) tools/records_table.py $(RECORDS)/cm_step --config records/records.toml --name cm-step --command "make cm-step" \
 	  --recorded cm_step.ocm_settle_us --recorded cm_step.ocm_overshoot_mv --recorded cm_step.ocm_ring_mv
+
+# datasheet plots and characteristics from a sign-off run folder, e.g. RUN=build/signoff/necora LABEL="CI run of abc1234"
+RUN ?= build/signoff/necora
+LABEL ?=
+
+datasheet-plots:
+	@test -n "$(LABEL)" || { echo "LABEL must name the run"; exit 1; }
+	$(PYTHON) tools/datasheet_plots.py $(RUN) doc --label "$(LABEL)"
+
+datasheet-table:
+	@test -n "$(LABEL)" || { echo "LABEL must name the run"; exit 1; }
+	$(PYTHON) tools/results_table.py $(RUN) --characteristics --section characteristics --document doc/datasheet.rst \
+	  --netlist "extracted core, schematic strings" --label "$(LABEL)"

@@ -1,0 +1,342 @@
+Necora audio programmable-gain amplifier
+========================================
+
+Necora is a fully differential, low-noise programmable-gain amplifier for the
+microphone and telecoil input of a hearing-aid chip in IHP SG13G2. It runs
+from the chip's 1.2 V rail with sg13_lv devices only and sets 83 gains from
+-1 dB to 40 dB in 0.5 dB steps. Its input-referred noise is at most 4 µVrms
+from 100 Hz to 10 kHz at 40 dB.
+
+The amplifier is inverting (outp - outn = -G (inp - inn)). Each side has one
+tapped rppd string of R_T = 1.01 MΩ from its input pin to its output pin, and
+code k selects the tap at R_in(k) = R_T / (1 + 10^(G_k/20)), which gives the
+gain G_k = -1 + 0.5 k dB. One nMOS switch per tap joins the tap to the op-amp
+input bus. The switches sit on the virtual-ground side and carry only the
+op-amp's input current, so their on-resistance enters neither the gain nor the
+distortion. Codes 0 to 41 form the wide range (-1 dB to 19.5 dB) and codes 42
+to 82 the low-noise range (20 dB to 40 dB, where R_in is 10 kΩ and R_out is
+1 MΩ at code 82).
+
+The op-amp has three fully differential stages with nested Miller
+compensation. Its first stage is a current-reuse complementary pair: a pMOS
+and an nMOS differential pair are stacked on one bias current and both take
+the input, so the stage gets gm_p + gm_n for that current. A small loop holds
+the stage-1 output common mode at the centre of its window, and the output
+common mode is sensed by rppd resistors against vcm. A fixed capacitor Cf_ln
+from each output to its bus, and Cf_w, which wide_range adds, hold the loop
+stable at the low gains. A self-biased reference with a start-up circuit
+feeds every stage, and the vcm reference is filtered by a low-pass below
+300 Hz to keep supply ripple off it.
+
+::
+
+              +---------------- R_out(k) ----------------+
+    inp --o---+-- R_in(k) --+ tap k                      |
+           necora_string    |                            |
+                       switch sel[k]   Cf_ln, Cf_w       |
+                            |          (to outp)         |
+                            vgp ---+-------------+       |
+                                   | necora_ota  |-+-- outp --+-- 2 pF
+                            vgn ---+ 3 stages    |-+-- outn --+-- 2 pF
+                                   +------+------+
+    inn --o-- necora_string (mirror)      | vcm, vwin, bias
+                                   +------+------+
+                         vcm <-----| necora_vcm  | necora_bias
+                                   +-------------+
+
+The op-amp core (necora_ota, necora_bias and necora_vcm in the cell
+necora_core) is drawn, and every figure of this datasheet that comes from the
+transistors was simulated on the core extracted from its layout with the two
+strings as schematic. The input carries no coupling capacitor. The stage that
+drives inp and inn must hold its output common mode at vcm and its
+differential dc within ±2 mV.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.2 V rail and ground
+   * - inp, inn
+     - analog in
+     - differential input, common mode held at vcm by the driving stage
+       within vcm - 100 mV and vcm + 150 mV, differential dc at most ±2 mV
+   * - outp, outn
+     - analog out
+     - common mode vcm, 0.8 Vpp differential full scale, 2 pF sampling load
+       per side
+   * - vcm
+     - analog out
+     - common-mode reference, low-pass filtered, drives MOS gates only
+   * - sel0 to sel82
+     - digital in
+     - one select per tap, active high, exactly one high, shared by both
+       sides
+   * - wide_range
+     - digital in
+     - high for codes 0 to 41, low for codes 42 to 82
+
+The selects and wide_range are driven by standard cells on the same rail
+(the testbenches drive them through 1 kΩ from the supply node). The IP has no
+logic, so the decoding of the gain code into sel and wide_range is done by
+the chip's digital block.
+
+Operating conditions
+--------------------
+
+The amplifier was verified over the conditions below at the four sign-off
+corners and, for the input common mode, in the common-mode sweep of the
+records. No stress conditions beyond them were simulated. The device limits
+beyond this range are those of the PDK's sg13_lv devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typical
+     - Max
+     - Unit
+   * - supply vdd
+     - 1.14
+     - 1.2
+     - 1.32
+     - V
+   * - temperature
+     - 0
+     - 27
+     - 70
+     - °C
+   * - input common mode, from vcm
+     - -100
+     - 0
+     - +150
+     - mV
+   * - input differential dc
+     - -2
+     - 0
+     - +2
+     - mV
+   * - output swing, differential
+     -
+     -
+     - 0.8
+     - Vpp
+   * - load per output
+     -
+     - 2
+     -
+     - pF
+   * - source impedance, differential
+     -
+     - 200
+     -
+     - Ω
+
+The input common-mode range is the one where the gain error stays within
+0.1 dB and THD within -74 dB at tt and fast_hot (the input common-mode sweep
+of the records, on the extracted core of 785344d).
+
+The corners are tt (tt, 1.2 V, 27 °C), slow_cold (ss, 1.14 V, 0 °C, wcs
+resistors and capacitors), slow_hot (ss, 1.14 V, 70 °C, wcs) and fast_hot
+(ff, 1.32 V, 70 °C, bcs).
+
+Electrical characteristics
+--------------------------
+
+The table is written by ``make datasheet-table`` (``tools/results_table.py``)
+from a sign-off run of ``signoff/necora.toml``. Min and max are taken over the
+four corners and every mismatch seed that the row simulates. Typical is the
+value at tt, or the median over the tt seeds for a row under mismatch, and
+reads n/a for a row that does not run at tt. The limits are the
+specification's and the project's own rows. The noise row uses a noiseless
+source, so the 200 Ω source adds its own 1.8 nV/√Hz.
+
+.. characteristics: generated by tools/results_table.py, do not edit
+.. end of characteristics
+
+Untrimmed offset
+----------------
+
+The offset is not trimmed. Referred to the input, it was measured over 10
+mismatch seeds at tt on the extracted core (offset record of commit 97639f2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Mean (µV)
+     - Sigma (µV)
+     - Output dc, least and greatest over the seeds (mV)
+   * - 82
+     - 52.7
+     - 111.8
+     - -19.5 to 9.4
+   * - 0
+     - 110.0
+     - 236.7
+     - -0.375 to 0.179
+
+The offset comes from the op-amp and reaches the output through the noise
+gain 1 + G_k. Referred to the op-amp inputs it has a sigma of about 111 µV
+at every code, which appears at the amplifier input as about 112 µV at
+code 82 and 237 µV at code 0.
+
+Output dc step at a code change
+-------------------------------
+
+Because the input is dc-coupled, the input dc V_dc (at most ±2 mV) is
+amplified with the signal, and the output dc moves by V_dc (G_k+1 - G_k) when
+the code steps from k to k+1. The op-amp's offset adds a step of the same
+form, because 1 + G_k and G_k differ by one at every code. The steps below
+use the nominal gains, with 2 mV of input dc, and with 2 mV plus the mean and
+three sigma of the offset (0.38 mV at the op-amp inputs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code change
+     - Range
+     - G_k+1 - G_k
+     - Step at 2 mV (mV)
+     - Step at 2.38 mV (mV)
+   * - 0 to 1
+     - wide
+     - 0.053
+     - 0.11
+     - 0.13
+   * - 40 to 41
+     - wide (largest step there)
+     - 0.528
+     - 1.06
+     - 1.26
+   * - 41 to 42
+     - wide to low-noise
+     - 0.559
+     - 1.12
+     - 1.33
+   * - 61 to 62
+     - low-noise
+     - 1.77
+     - 3.54
+     - 4.22
+   * - 81 to 82
+     - low-noise (largest step)
+     - 5.59
+     - 11.2
+     - 13.3
+
+The step is a dc jump at the output with the closed loop's settling. An
+automatic gain control that changes the code while audio is present must
+block or hide these steps, for example with a high-pass after the amplifier or
+by changing the code only while the output is not used.
+
+Power-up
+--------
+
+After the supply ramps up the bias starts within 200 µs (row ``startup``),
+but vcm settles through its low-pass, whose time constant is about 1.9 ms at
+slow_cold. The time from the start of a 100 ns supply ramp until vcm stays
+within 1 mV of its final value, at code 82, is printed by the start-up
+testbench (``startup.vcm_settle_ms``) on the extracted core. The outputs
+follow vcm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vcm settled to 1 mV (ms)
+     - Final vcm (V)
+   * - tt
+     - 7.51
+     - 0.510
+   * - slow_cold
+     - pending
+     - pending
+   * - slow_hot
+     - pending
+     - pending
+   * - fast_hot
+     - pending
+     - pending
+
+Figures from ``signoff sim signoff/necora.toml startup --samples 0`` on commit
+97639f2. No row judges them. A system that powers the amplifier up must allow
+this time before it trusts the output common mode.
+
+Typical performance
+-------------------
+
+The plots are made by ``make datasheet-plots`` (``tools/datasheet_plots.py``)
+from the data files that the testbenches leave in a sign-off run folder. The
+plots below come from the CI run of 00dd83a (steps, thd and loop) and from
+runs of ``signoff sim`` on commit 97639f2 (noise, psrr and startup), because
+the noise, psrr and startup testbenches of 00dd83a did not yet leave their
+data. The design of the two commits is the same. Every plot is from the
+extracted core with the strings as schematic.
+
+.. figure:: datasheet_gain.png
+
+   Gain by code (tt sample 1) and the error of every step against 0.5 dB over
+   the 10 tt mismatch samples, steps testbench.
+
+.. figure:: datasheet_noise.png
+
+   Input-referred noise density at code 82 (40 dB) at the four corners, noise
+   testbench, noiseless source.
+
+.. figure:: datasheet_thd.png
+
+   Harmonics of the differential output at 1 kHz, code 82, full scale, with
+   +2 mV and -2 mV of input dc, thd testbench at tt.
+
+.. figure:: datasheet_loop.png
+
+   Differential loop gain at code 0 in the wide range, with the 2 pF loads,
+   loop testbench at tt and slow_cold (Tian's injection at the outputs).
+
+.. figure:: datasheet_psrr.png
+
+   Output-referred differential supply rejection at code 82 over the 16 tt
+   mismatch samples, ripple on vdd and on the select high level, psrr
+   testbench.
+
+.. figure:: datasheet_startup.png
+
+   vdd, vcm and both outputs after a 100 ns supply ramp at code 82, startup
+   testbench at tt and slow_cold.
+
+Layout
+------
+
+The core measures 329.1 µm by 654.6 µm (215,440 µm²), most of it MIM and
+high-resistance poly. The op-amp is placed on top, the bias reference and the
+vcm reference below it, and a routing channel on the left joins them. The
+input pairs are drawn as common-centroid rows (A B B A A B B A) with end
+dummies. The strings are not drawn yet.
+
+.. figure:: necora_core_layout.png
+   :width: 40%
+
+   The drawn core necora_core, from the GDS of ``make layout``.
+
+Model
+-----
+
+A real-number SystemVerilog model (``model/necora.sv``) is provided for
+top-level simulation. It covers the gain of every code, the noise, the
+bandwidth and the supply coupling, with its parameters taken from
+simulations of the blocks that CI runs at the same corner. The model
+testbench ``model`` compares it with the transistors at every code and every
+corner, and the row ``model_gain`` holds its gain within 0.1 dB of theirs.
+
+The model's pins, its parameters and the comparison plots are not in this
+datasheet yet, because the model and its testbench have not run. Once a run
+folder holds the model testbench's data, ``make datasheet-plots`` adds
+``datasheet_model_gain.png`` and ``datasheet_model_noise.png``.
