@@ -110,9 +110,10 @@ end
 let ramps_failed = failed
 print cases ramps_failed
 
-* vcm settling after a 100 ns ramp, for the datasheet. vcm takes 12 ms to 15 ms at slow_cold
-* through its low-pass, so this one run goes to 20 ms with the step held to 20 us at most; the
-* bias comes up within the first 20 us and the truncation-error control takes it finer there.
+* vcm settling after a 100 ns ramp, for the datasheet. vcm takes about 11 ms at slow_cold
+* through its low-pass, so this one run goes to 20 ms with the step held to 20 us at most,
+* which the truncation-error control refines while the bias starts (5 us gave the same time
+* to 1 us at tt).
 alterparam code=82
 alterparam wide=0
 alterparam zero_state=0

@@ -2,6 +2,7 @@
 """Plots of the datasheet from the data files that the benches leave in a sign-off run folder."""
 
 import argparse
+import io
 import math
 import sys
 from pathlib import Path
@@ -159,15 +160,22 @@ def draw(data, out, label):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from PIL import Image
 
     plt.rcParams.update({"font.size": 8, "axes.grid": True, "grid.alpha": 0.3, "lines.linewidth": 1.0})
     written = []
 
     def save(figure, name):
-        figure.tight_layout()
+        figure.text(0.99, 0.01, label, ha="right", va="bottom", fontsize=7, color="dimgrey")
+        figure.tight_layout(rect=(0, 0.04, 1, 1))
         path = out / f"datasheet_{name}.png"
-        figure.savefig(path, dpi=DPI)
+        buffer = io.BytesIO()
+        figure.savefig(buffer, dpi=DPI, facecolor="white")
         plt.close(figure)
+
+        # a palette of 64 colours keeps the files small enough for the repository
+        buffer.seek(0)
+        Image.open(buffer).convert("RGB").quantize(colors=64).save(path, optimize=True)
         written.append(path)
 
     # gain and step error
@@ -176,9 +184,9 @@ def draw(data, out, label):
     name, gains, _ = data["steps"][0]
     top.plot(codes, gains, color="C0")
     top.set_ylabel("gain (dB)")
-    top.set_title(f"Gain by code and step error, extracted core, steps at tt ({label})")
+    top.set_title("Gain by code and step error, extracted core, steps at tt")
     for name, _, error in data["steps"]:
-        bottom.plot(codes[1:] - 0.5, error, color="C1", alpha=0.5)
+        bottom.plot(codes[1:] - 0.5, error, color="C1", linewidth=0.7)
     bottom.axvline(41.5, color="grey", linestyle=":")
     bottom.set_ylabel("step - 0.5 dB (dB)")
     bottom.set_xlabel(f"code (gain of {data['steps'][0][0].replace('_', ' ')}, errors of {len(data['steps'])} samples)")
@@ -190,7 +198,7 @@ def draw(data, out, label):
         axis.loglog(frequency, density * 1e9, label=corner)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input noise (nV/√Hz)")
-    axis.set_title(f"Input-referred noise at code 82 (40 dB), extracted core, noise ({label})")
+    axis.set_title("Input-referred noise at code 82 (40 dB), extracted core, noise")
     axis.legend()
     save(figure, "noise")
 
@@ -204,7 +212,7 @@ def draw(data, out, label):
     axis.set_xlabel("harmonic of 1 kHz")
     axis.set_ylabel("level (dBc)")
     swing = 2 * data["thd"][0][1]
-    axis.set_title(f"Harmonics at code 82, {swing:.2f} Vpp differential, extracted core, thd at tt ({label})")
+    axis.set_title(f"Harmonics at code 82, {swing:.2f} Vpp differential, extracted core, thd at tt")
     axis.legend()
     save(figure, "thd")
 
@@ -218,19 +226,18 @@ def draw(data, out, label):
     top.set_ylabel("loop gain (dB)")
     bottom.set_ylabel("phase (deg)")
     bottom.set_xlabel("frequency (Hz)")
-    top.set_title(f"Differential loop gain at code 0, wide range, extracted core, loop ({label})")
+    top.set_title("Differential loop gain at code 0, wide range, extracted core, loop")
     top.legend()
     save(figure, "loop")
 
     # supply rejection
     figure, axis = plt.subplots(figsize=SIZE_INCHES)
     for name, frequency, level in data["psrr"]:
-        axis.semilogx(frequency, level, color="C0", alpha=0.4)
+        axis.semilogx(frequency, level, color="C0", linewidth=0.7)
     axis.axvline(10e3, color="grey", linestyle=":")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("output-referred rejection (dB)")
-    axis.set_title(f"Differential supply rejection at code 82, {len(data['psrr'])} tt samples, extracted core, psrr "
-                   f"({label})", fontsize=7)
+    axis.set_title(f"Differential supply rejection at code 82, {len(data['psrr'])} tt samples, extracted core, psrr")
     save(figure, "psrr")
 
     # start-up
@@ -242,9 +249,9 @@ def draw(data, out, label):
         axis.plot(time, record[:, 2], style, color="C1", label=f"vcm {corner}")
         axis.plot(time, record[:, 3], style, color="C2", label=f"outp {corner}")
         axis.plot(time, record[:, 4], style, color="C3", label=f"outn {corner}")
-    axis.set_xlabel("time after a 100 ns supply ramp (ms)")
+    axis.set_xlabel("time from the start of the supply ramp (ms)")
     axis.set_ylabel("voltage (V)")
-    axis.set_title(f"Start-up at code 82, extracted core, startup ({label})")
+    axis.set_title("Start-up after a 100 ns ramp at code 82, extracted core, startup")
     axis.legend(ncol=2)
     save(figure, "startup")
 
@@ -255,7 +262,7 @@ def draw(data, out, label):
             axis.plot(codes, error, label=corner)
         axis.set_xlabel("code")
         axis.set_ylabel("model - transistors (dB)")
-        axis.set_title(f"Gain of the model against the transistors, model ({label})")
+        axis.set_title("Gain of the model against the transistors, model")
         axis.legend()
         save(figure, "model_gain")
 
@@ -265,7 +272,7 @@ def draw(data, out, label):
             axis.loglog(frequency, model * 1e9, "--", color=f"C{index}", label=f"model {corner}")
         axis.set_xlabel("frequency (Hz)")
         axis.set_ylabel("input noise (nV/√Hz)")
-        axis.set_title(f"Input noise of the model against the transistors, model ({label})")
+        axis.set_title("Input noise of the model against the transistors, model")
         axis.legend(ncol=2)
         save(figure, "model_noise")
     return written
