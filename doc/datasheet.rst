@@ -87,13 +87,19 @@ The selects and wide_range are driven by standard cells on the same rail
 logic, so the decoding of the gain code into sel and wide_range is done by
 the chip's digital block.
 
-Operating conditions
---------------------
+Absolute maximum ratings
+------------------------
+
+The amplifier adds no ratings of its own to those of the PDK's sg13_lv
+devices. No stress condition beyond the recommended operating conditions was
+simulated.
+
+Recommended operating conditions
+--------------------------------
 
 The amplifier was verified over the conditions below at the four sign-off
 corners and, for the input common mode, in the common-mode sweep of the
-records. No stress conditions beyond them were simulated. The device limits
-beyond this range are those of the PDK's sg13_lv devices.
+records.
 
 .. list-table::
    :header-rows: 1
@@ -393,7 +399,8 @@ Output dc step at a code change
 Because the input is dc-coupled, the input dc V_dc (at most ±2 mV) is
 amplified with the signal, and the output dc moves by V_dc (G_k+1 - G_k) when
 the code steps from k to k+1. The op-amp's offset adds a step of the same
-form, because 1 + G_k and G_k differ by one at every code. The steps below
+form, because an op-amp offset V_os gives the output dc V_os (1 + G_k), which
+also steps by V_os (G_k+1 - G_k). The steps below
 use the nominal gains, with 2 mV of input dc, and with 2 mV plus the mean and
 three sigma of the offset (0.38 mV at the op-amp inputs).
 
@@ -440,7 +447,7 @@ Power-up
 --------
 
 After the supply ramps up the bias starts within 200 µs (row ``startup``),
-but vcm settles through its low-pass, whose time constant is about 1.9 ms at
+but vcm settles through its low-pass, whose time constant is about 1.8 ms at
 slow_cold. The time from the start of a 100 ns supply ramp until vcm stays
 within 1 mV of its final value, at code 82, is printed by the start-up
 testbench (``startup.vcm_settle_ms``) on the extracted core. The outputs
@@ -483,33 +490,34 @@ extracted core with the strings as schematic.
 .. figure:: datasheet_gain.png
 
    Gain by code (tt sample 1) and the error of every step against 0.5 dB over
-   the 10 tt mismatch samples, steps testbench.
+   the 10 tt mismatch samples, steps testbench, CI run of 00dd83a.
 
 .. figure:: datasheet_noise.png
 
    Input-referred noise density at code 82 (40 dB) at the four corners, noise
-   testbench, noiseless source.
+   testbench with a noiseless source, run of 97639f2.
 
 .. figure:: datasheet_thd.png
 
    Harmonics of the differential output at 1 kHz, code 82, full scale, with
-   +2 mV and -2 mV of input dc, thd testbench at tt.
+   +2 mV and -2 mV of input dc, thd testbench at tt, CI run of 00dd83a.
 
 .. figure:: datasheet_loop.png
 
    Differential loop gain at code 0 in the wide range, with the 2 pF loads,
-   loop testbench at tt and slow_cold (Tian's injection at the outputs).
+   loop testbench at tt and slow_cold (Tian's injection at the outputs), CI run
+   of 00dd83a.
 
 .. figure:: datasheet_psrr.png
 
    Output-referred differential supply rejection at code 82 over the 16 tt
    mismatch samples, ripple on vdd and on the select high level, psrr
-   testbench.
+   testbench, run of 97639f2.
 
 .. figure:: datasheet_startup.png
 
    vdd, vcm and both outputs after a 100 ns supply ramp at code 82, startup
-   testbench at tt and slow_cold.
+   testbench at tt (solid) and slow_cold (dashed), run of 97639f2.
 
 Layout
 ------
@@ -528,14 +536,18 @@ dummies. The strings are not drawn yet.
 Model
 -----
 
-A real-number SystemVerilog model (``model/necora.sv``) is provided for
+The real-number SystemVerilog model ``model/necora.sv`` is meant for
 top-level simulation. It covers the gain of every code, the noise, the
-bandwidth and the supply coupling, with its parameters taken from
-simulations of the blocks that CI runs at the same corner. The model
-testbench ``model`` compares it with the transistors at every code and every
-corner, and the row ``model_gain`` holds its gain within 0.1 dB of theirs.
+bandwidth and the supply coupling, and takes its parameters from block
+simulations that CI makes at the same corner. The model testbench ``model``
+runs the model and the transistors at every code and corner and writes both
+gains and both input noise densities to its run folder. The row
+``model_gain`` holds the model's gain within 0.1 dB of the transistors' at
+every code and every corner.
 
-The model's pins, its parameters and the comparison plots are not in this
-datasheet yet, because the model and its testbench have not run. Once a run
-folder holds the model testbench's data, ``make datasheet-plots`` adds
-``datasheet_model_gain.png`` and ``datasheet_model_noise.png``.
+The following are not in this datasheet yet, because the model testbench has
+not run: the model's pins and parameter table, the figure of the row
+``model_gain`` (the characteristics read not measured), and the plots of the
+model against the transistors. ``make datasheet-plots`` draws those plots
+(``datasheet_model_gain.png`` and ``datasheet_model_noise.png``) once a run
+folder holds the model testbench's data.
