@@ -11,6 +11,7 @@ CM_CORNER ?= fast_hot
 
 .PHONY: all typical test signoff check pending generated layout extracted picture
 .PHONY: records records-tables crossings thd-mismatch cm-sweep cm-step model-params
+.PHONY: offset-record datasheet-plots datasheet-table
 
 all: typical
 
@@ -79,6 +80,11 @@ cm-step: extracted
 	commit=$$($(COMMIT)); signoff sim records/records.toml cm_step --corner tt,slow_cold -j $(JOBS) --out $(RECORDS)/cm_step; \
 	status=$$?; echo $$commit > $(RECORDS)/cm_step/commit; exit $$status
 
+# untrimmed offset over ten seeds at typical, for the datasheet
+offset-record: extracted
+	commit=$$($(COMMIT)); signoff sim records/records.toml offset_mismatch --corner tt --samples 10 -j $(JOBS) --out $(RECORDS)/offset; \
+	status=$$?; echo $$commit > $(RECORDS)/offset/commit; exit $$status
+
 # tables of doc/records.rst from the kept run folders
 records-tables:
 	$(PYTHON) tools/records_table.py $(RECORDS)/crossings --config records/crossings.toml --name crossings --command "make crossings"
@@ -98,3 +104,16 @@ model-params: extracted
 	{ sed -n 1p build/model_params/spec/model/tt/necora.params; \
 	  echo "# copied to model/necora_tt.params by make model-params, from the run of $$commit"; \
 	  sed 1d build/model_params/spec/model/tt/necora.params; } > model/necora_tt.params
+
+# datasheet plots and characteristics from a sign-off run folder, e.g. RUN=build/signoff/necora LABEL="CI run of abc1234"
+RUN ?= build/signoff/necora
+LABEL ?=
+
+datasheet-plots:
+	@test -n "$(LABEL)" || { echo "LABEL must name the run"; exit 1; }
+	$(PYTHON) tools/datasheet_plots.py $(RUN) doc --label "$(LABEL)"
+
+datasheet-table:
+	@test -n "$(LABEL)" || { echo "LABEL must name the run"; exit 1; }
+	$(PYTHON) tools/results_table.py $(RUN) --characteristics --section characteristics --document doc/datasheet.rst \
+	  --netlist "extracted core, schematic strings" --label "$(LABEL)"
