@@ -130,8 +130,8 @@ Second review
        codes 0 and 82 with the source common mode from vcm.
      - startup bench, locked row ``startup``.
 
-Review of the layout plan
--------------------------
+Review of the layout and model plans
+------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -162,6 +162,43 @@ Review of the layout plan
        with the loop bench.
      - row ``core_phase_margin`` of ``signoff/necora_core.toml``; the
        comparison is in the records.
+   * - P3
+     - The model's differential supply coupling would come from a run
+       without mismatch. The psrr bench at tt without samples reads
+       175.9 dB, against 64 dB to 68 dB over the 16 seeds, so such a model
+       is about 110 dB too quiet.
+     - medium
+     - The common-mode path (vdd to vcm and to the output common mode) is
+       taken from the nominal core run of the model bench. The differential
+       path is the model parameter ``psrr_db``, whose default is the psrr
+       row's worst sample (57.3 dB, slow_hot sample 14, CI run of 00dd83a),
+       stated in the datasheet, and which a top-level run can set.
+     - the model's testbench (supply coupling against ``psrr_db``) and the
+       datasheet's supply-rejection plot.
+   * - P4
+     - A core-only noise density misses the strings and the noise gain. At
+       code 82 the two 10 kΩ inputs give about 1.8 µVrms of the 3.2 µVrms,
+       so such a density reads 1.6 dB low, and at code 0 the string gives
+       about 19 µVrms and the op-amp noise is multiplied by 2.1, so it reads
+       about 17 dB low.
+     - medium
+     - The model's noise at code k is the op-amp density times
+       1 + R_in/R_out plus both strings' thermal noise, and the model bench
+       prints it beside the transistors' .noise at codes 0 and 82.
+     - the model's testbench (rms against density over a seeded record); the
+       model bench figures ``noise_c0_model_uv``, ``noise_c82_model_uv``
+       beside ``noise_c0_transistors_uv``, ``noise_c82_transistors_uv``;
+       the noise record in the records.
+   * - P5
+     - A gain-law figure inside the model bench, which runs the whole
+       amplifier at all 83 codes, would make the second base-segment fault
+       rerun that bench at four corners, about 28 CPU-minutes more.
+     - medium
+     - The law figure comes from its own command bench ``model_law`` (the
+       string at the corner and Icarus, about 3 s a corner) with the row
+       ``model_law`` (0.5 dB), and the fault ``base_segment_length_model``
+       aims at it.
+     - the faults check of the sign-off run and the run times in the README.
 
 Review of the changes since the first landing
 ---------------------------------------------

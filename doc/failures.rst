@@ -219,3 +219,17 @@ One device a finger
    merge now reads the schematic and deals the fingers of such a group out
    to as many devices as the schematic has.
 
+
+vcm loaded in the model's core bench
+   The first core bench of the model fed the strings' input ends from vcm
+   through the 100 Ω source resistors. A few nanoamperes through the strings
+   into the 64 MΩ of the vcm filter moved vcm from 0.476 V to 0.690 V at
+   slow_cold, stage 1 left its operating point and the open-loop gain read
+   75 dB against 96 dB inside the closed loop. The source common mode now
+   comes from vcm through a bench buffer, as in the amplifier benches.
+
+Unity crossing as the gain-bandwidth product
+   The op-amp's gain flattens above about 2 MHz, so its unity crossing read
+   9.2 MHz at slow_cold against 3.3 MHz from the one-pole region. The model
+   bench reads the product at 100 kHz, which sets the model's loop pole
+   at code k to the feedback factor times that figure.
