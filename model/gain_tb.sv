@@ -45,7 +45,7 @@ module gain_tb;
     sel = '0;
     sel[82] = 1'b1;
     wide_range = 1'b0;
-    $display("# gain_tb: gain magnitude from source difference to output difference, -1 mV and +1 mV, noise off");
+    $display("# gain_tb: gain magnitude from source difference to output difference, -1 mV, +1 mV, -1 mV, noise off");
 
     #(settle_ns);
     for (int k = 0; k <= 82; k++) begin
@@ -53,15 +53,21 @@ module gain_tb;
       sel[k] = 1'b1;
       wide_range = (k <= 41);
 
+      // the two low levels are averaged, so that a slow drift of the supply term cancels
       source_v = -step_v;
       #(hold_ns);
       check_swing();
-      low = differential();
+      low = differential() / 2.0;
 
       source_v = step_v;
       #(hold_ns);
       check_swing();
       high = differential();
+
+      source_v = -step_v;
+      #(hold_ns);
+      check_swing();
+      low += differential() / 2.0;
 
       if (high == low) $fatal(1, "gain_tb: no output change at code %0d", k);
       gain_db = 20.0 * $log10((high > low ? high - low : low - high) / (2.0 * step_v));

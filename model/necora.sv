@@ -45,10 +45,11 @@ module necora #(
   // state
   real pole_feedback, pole_loop, supply_average, vod, ocm;
   real a_vcm, a_supply, supply_coupling, white_scale;
-  bit stepped;
   real flicker [0:flicker_poles - 1];
   real flicker_a [0:flicker_poles - 1];
   real flicker_b [0:flicker_poles - 1];
+  integer flicker_stride [0:flicker_poles - 1];
+  integer steps;
 
   // decoded select word
   logic [82:0] sel_seen;
@@ -57,12 +58,18 @@ module necora #(
   bit connected;
   real gain, a_feedback, a_loop, ri_code, rf_code, white_v, flicker_scale;
 
-  // once-per-event flags
-  bit warned_select, warned_range, warned_supply, warned_input, supply_armed;
+  // messages, one for each event
+  integer warnings = 0;
+  bit warned_supply, warned_input, supply_armed;
 
   function automatic real normal();
     return $dist_normal(noise_seed, 0, 1000000) * 1.0e-6;
   endfunction
+
+  task automatic warn(input string message);
+    $warning("%m: %s", message);
+    warnings++;
+  endtask
 
   function automatic real clip(input real value, input real low, input real high);
     if (value < low) return low;
@@ -159,15 +166,10 @@ module necora #(
       end
     end
 
-    if ($isunknown(sel) || high != 1) begin
-      if (!warned_select) begin
-        if ($isunknown(sel)) $warning("necora: select word %h is unknown", sel);
-        else if (high == 0) $warning("necora: no select is high, the input is disconnected");
-        else $warning("necora: %0d selects are high (codes %0d to %0d)", high, first, last);
-      end
-      warned_select = 1;
-    end else begin
-      warned_select = 0;
+    if (!decoded || sel !== sel_seen) begin
+      if ($isunknown(sel)) warn($sformatf("select word %h is unknown, the output holds", sel));
+      else if (high == 0) warn("no select is high, the input is disconnected and the output holds");
+      else if (high > 1) warn($sformatf("%0d selects are high (codes %0d to %0d)", high, first, last));
     end
 
     // No tap joins the bus, so the loop is open at dc and the output holds.
@@ -178,16 +180,9 @@ module necora #(
       ri_code = ri_ohm[last];
       rf_code = rf_ohm[first];
 
-      if (wide_range !== 1'b0 && wide_range !== 1'b1) begin
-        if (!warned_range) $warning("necora: wide_range is unknown, the low range's capacitor is taken");
-        warned_range = 1;
-      end else if ((wide_range === 1'b1) != (last <= 41)) begin
-        if (!warned_range)
-          $warning("necora: code %0d with wide_range %b, the bandwidth follows the pin", last, wide_range);
-        warned_range = 1;
-      end else begin
-        warned_range = 0;
-      end
+      if ($isunknown(wide_range)) warn("wide_range is unknown, the low range's capacitor is taken");
+      else if ((wide_range === 1'b1) != (last <= 41))
+        warn($sformatf("code %0d with wide_range %b, the bandwidth follows the pin", last, wide_range));
 
       // inverting per side: the string from inp ends on outp and its tap drives vgp, so
       // outp - outn = -gain (inp - inn)
@@ -218,7 +213,7 @@ module necora #(
     vinp = inp;
     vinn = inn;
     if (bad_real(vdd_now) || bad_real(vinp) || bad_real(vinn)) begin
-      if (!warned_input) $warning("necora: vdd, inp or inn is not a number, taken as 0 V");
+      if (!warned_input) warn("vdd, inp or inn is not a number, taken as 0 V");
       warned_input = 1;
       if (bad_real(vdd_now)) vdd_now = 0.0;
       if (bad_real(vinp)) vinp = 0.0;
@@ -233,17 +228,18 @@ module necora #(
       supply_armed = 1;
       warned_supply = 0;
     end else if (supply_armed && !warned_supply) begin
-      $warning("necora: vdd %.3f V is below %.2f V", vdd_now, vdd_min_v);
+      warn($sformatf("vdd %.3f V is below %.2f V", vdd_now, vdd_min_v));
       warned_supply = 1;
     end
 
     if (!decoded || sel !== sel_seen || wide_range !== wide_seen) decode();
+    steps++;
 
-    // supply coupling
-    if (!stepped) supply_average = vdd_now;
-    stepped = 1;
+    // The supply average follows the rail until the rail first reaches its minimum, so that
+    // power-up leaves no differential step behind.
     vcm = vcm + (1.0 - a_vcm) * (vcm_ratio * vdd_now + vcm_offset_v - vcm);
-    supply_average = supply_average + (1.0 - a_supply) * (vdd_now - supply_average);
+    if (supply_armed) supply_average = supply_average + (1.0 - a_supply) * (vdd_now - supply_average);
+    else supply_average = vdd_now;
     ocm = vcm + outcm_offset_v;
 
     // source resistance
@@ -255,7 +251,7 @@ module necora #(
     if (noise_on && connected) begin
       noise = white_v * white_scale * normal();
       for (int i = 0; i < flicker_poles; i++) begin
-        flicker[i] = flicker_a[i] * flicker[i] + flicker_b[i] * normal();
+        if (steps % flicker_stride[i] == 0) flicker[i] = flicker_a[i] * flicker[i] + flicker_b[i] * normal();
         noise += flicker_scale * flicker[i];
       end
     end
@@ -300,7 +296,7 @@ module necora #(
     dt = time_step_s;
     if (dt <= 0.0) $fatal(1, "necora: time step %g s", dt);
     read_params();
-    stepped = 0;
+    steps = 0;
     a_vcm = $exp(-dt / vcm_tau_s);
     a_supply = $exp(-2.0 * pi * supply_average_hz * dt);
     supply_coupling = 10.0 ** (-psrr_db / 20.0);
@@ -309,10 +305,14 @@ module necora #(
     // 1/f bank: poles two a decade from 3.16 Hz to 100 kHz, each a Lorentzian of variance
     // ln(ratio) for a unit 1/f density (corner 1 Hz at 1 V/sqrt(Hz)); each starts at its own
     // stationary spread so that the slow poles need no settling
+    // A pole is updated only every stride steps, at least 16 times a time constant, because a
+    // normal deviate is the costliest statement of a step in Icarus.
     ratio = $sqrt(10.0);
     for (int i = 0; i < flicker_poles; i++) begin
       pole_hz = ratio ** (i + 1);
-      a = $exp(-2.0 * pi * pole_hz * dt);
+      flicker_stride[i] = $rtoi(0.01 / (pole_hz * dt));
+      if (flicker_stride[i] < 1) flicker_stride[i] = 1;
+      a = $exp(-2.0 * pi * pole_hz * dt * flicker_stride[i]);
       flicker_a[i] = a;
       flicker_b[i] = $sqrt($ln(ratio) * (1.0 - a * a));
       flicker[i] = $sqrt($ln(ratio)) * normal();
