@@ -53,7 +53,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: generated test
+check: generated test model-test
 	$(MAKE) signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 # long records, kept in doc/records.rst and never run by CI
@@ -90,3 +90,44 @@ records-tables:
 	$(PYTHON) tools/records_table.py $(RECORDS)/cm_sweep --config records/records.toml --name cm-sweep --command "make cm-sweep"
 	$(PYTHON) tools/records_table.py $(RECORDS)/cm_step --config records/records.toml --name cm-step --command "make cm-step" \
 	  --recorded cm_step.ocm_settle_us --recorded cm_step.ocm_overshoot_mv --recorded cm_step.ocm_ring_mv
+
+# real-number model: its own testbenches in CI, and records against the transistors at tt
+MODEL_PARAMS ?= tests/cases/necora_design.params
+MODEL_BUILD := build/model
+IVERILOG ?= iverilog -g2012
+.PHONY: model-test model-gain-record model-noise-record model-bad-inputs
+
+MODEL_COMPILE = @mkdir -p $(MODEL_BUILD) && $(IVERILOG) -s $(basename $(notdir $@)) -o $@ $^
+
+$(MODEL_BUILD)/necora_tb.vvp $(MODEL_BUILD)/necora_noise_tb.vvp: model/necora.sv model/necora_tb.sv
+	$(MODEL_COMPILE)
+
+$(MODEL_BUILD)/gain_tb.vvp: model/necora.sv model/gain_tb.sv
+	$(MODEL_COMPILE)
+
+$(MODEL_BUILD)/gain_record_tb.vvp $(MODEL_BUILD)/noise_record_tb.vvp $(MODEL_BUILD)/bad_inputs_tb.vvp: model/necora.sv model/records_tb.sv
+	$(MODEL_COMPILE)
+
+model-test: $(MODEL_BUILD)/necora_tb.vvp $(MODEL_BUILD)/necora_noise_tb.vvp $(MODEL_BUILD)/gain_tb.vvp
+	vvp -n $(MODEL_BUILD)/necora_tb.vvp +params=$(MODEL_PARAMS)
+	vvp -n $(MODEL_BUILD)/necora_noise_tb.vvp +params=$(MODEL_PARAMS)
+	vvp -n $(MODEL_BUILD)/gain_tb.vvp +params=$(MODEL_PARAMS) > $(MODEL_BUILD)/gain.txt
+	@test $$(grep -c '^code [0-9]* gain_db ' $(MODEL_BUILD)/gain.txt) -eq 83 || { echo "gain_tb printed no 83 gains" >&2; exit 1; }
+
+model-gain-record: $(MODEL_BUILD)/gain_record_tb.vvp
+	@mkdir -p $(RECORDS)/model_gain
+	$(COMMIT) > $(RECORDS)/model_gain/commit
+	vvp -n $< +params=$(MODEL_PARAMS) > $(RECORDS)/model_gain/gain_record.txt
+	grep '^#' $(RECORDS)/model_gain/gain_record.txt
+
+model-noise-record: $(MODEL_BUILD)/noise_record_tb.vvp extracted
+	commit=$$($(COMMIT)); signoff sim records/model_records.toml model_noise_spectrum --corner tt --samples 0 --out $(RECORDS)/model_noise; \
+	status=$$?; echo $$commit > $(RECORDS)/model_noise/commit; [ $$status -eq 0 ]
+	vvp -n $< +params=$(MODEL_PARAMS) +rsource=100 +record=$(RECORDS)/model_noise/model_record.txt
+	$(PYTHON) model/noise_compare.py $(RECORDS)/model_noise/model_record.txt \
+	  $(RECORDS)/model_noise/spec/model_noise_spectrum/tt/noise_spectrum.txt --params $(MODEL_PARAMS) --code 82
+
+model-bad-inputs: $(MODEL_BUILD)/bad_inputs_tb.vvp extracted
+	commit=$$($(COMMIT)); signoff sim records/model_records.toml model_bad_inputs --corner tt --samples 0 --out $(RECORDS)/model_bad_inputs; \
+	status=$$?; echo $$commit > $(RECORDS)/model_bad_inputs/commit; [ $$status -eq 0 ]
+	vvp -n $< +params=$(MODEL_PARAMS) +rsource=100 | tee $(RECORDS)/model_bad_inputs/model.txt

@@ -228,7 +228,7 @@ module necora #(
       supply_armed = 1;
       warned_supply = 0;
     end else if (supply_armed && !warned_supply) begin
-      warn($sformatf("vdd %.3f V is below %.2f V", vdd_now, vdd_min_v));
+      warn($sformatf("vdd %.4f V is below %.2f V", vdd_now, vdd_min_v));
       warned_supply = 1;
     end
 

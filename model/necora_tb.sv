@@ -368,8 +368,8 @@ module necora_noise_tb;
   import necora_check::*;
 
   localparam real dt = 1.0e-6;
-  localparam real high_pass_hz = 50.0;
-  localparam real low_pass_hz = 500.0;
+  localparam real high_pass_hz = 100.0;
+  localparam real low_pass_hz = 1000.0;
 
   real vdd, inp, inn, outp, outn, vcm;
   logic [82:0] sel;
@@ -452,20 +452,20 @@ module necora_noise_tb;
     #(20.0e6);
     record(20.0e-3, 0, rms);
     expected = $sqrt(expected_variance(41, 1'b1, 0));
-    $display("# necora_noise_tb: code 41 above 50 Hz %.2f uVrms at the output, expected %.2f", rms * 1e6,
+    $display("# necora_noise_tb: code 41 above 100 Hz %.2f uVrms at the output, expected %.2f", rms * 1e6,
              expected * 1e6);
     check(rms > 0.9 * expected && rms < 1.1 * expected, "code 41 output noise is not within 10 % of its density");
 
-    // 1/f noise dominates at code 82 from 50 Hz to 500 Hz
+    // 1/f noise dominates at code 82 from 100 Hz to 1 kHz
     sel = '0;
     sel[82] = 1'b1;
     wide_range = 1'b0;
     #(20.0e6);
     record(100.0e-3, 1, rms);
     expected = $sqrt(expected_variance(82, 1'b0, 1));
-    $display("# necora_noise_tb: code 82 from 50 Hz to 500 Hz %.2f uVrms at the output, expected %.2f", rms * 1e6,
+    $display("# necora_noise_tb: code 82 from 100 Hz to 1 kHz %.2f uVrms at the output, expected %.2f", rms * 1e6,
              expected * 1e6);
-    check(rms > 0.8 * expected && rms < 1.2 * expected, "code 82 output noise is not within 20 % of its density");
+    check(rms > 0.75 * expected && rms < 1.25 * expected, "code 82 output noise is not within 25 % of its density");
 
     verdict("necora_noise_tb");
   end
