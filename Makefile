@@ -125,7 +125,7 @@ model-noise-record: $(MODEL_BUILD)/noise_record_tb.vvp extracted
 	status=$$?; echo $$commit > $(RECORDS)/model_noise/commit; [ $$status -eq 0 ]
 	vvp -n $< +params=$(MODEL_PARAMS) +rsource=100 +record=$(RECORDS)/model_noise/model_record.txt
 	$(PYTHON) model/noise_compare.py $(RECORDS)/model_noise/model_record.txt \
-	  $(RECORDS)/model_noise/spec/model_noise_spectrum/tt/noise_spectrum.txt --params $(MODEL_PARAMS) --code 82
+	  $(RECORDS)/model_noise/spec/model_noise_spectrum/tt/noise_spectrum.txt --params $(MODEL_PARAMS) --code 82 --rsource 100
 
 model-bad-inputs: $(MODEL_BUILD)/bad_inputs_tb.vvp extracted
 	commit=$$($(COMMIT)); signoff sim records/model_records.toml model_bad_inputs --corner tt --samples 0 --out $(RECORDS)/model_bad_inputs; \
