@@ -222,9 +222,10 @@ module necora #(
       warned_input = 0;
     end
 
-    // The supply check is armed once the rail has reached its minimum, so that a power-up
-    // ramp is not reported.
+    // The supply check and the supply average start once the rail has reached its minimum, so
+    // that a power-up ramp is not reported and leaves no differential step behind.
     if (vdd_now >= vdd_min_v) begin
+      if (!supply_armed) supply_average = vdd_now;
       supply_armed = 1;
       warned_supply = 0;
     end else if (supply_armed && !warned_supply) begin
@@ -235,11 +236,9 @@ module necora #(
     if (!decoded || sel !== sel_seen || wide_range !== wide_seen) decode();
     steps++;
 
-    // The supply average follows the rail until the rail first reaches its minimum, so that
-    // power-up leaves no differential step behind.
+    // supply coupling
     vcm = vcm + (1.0 - a_vcm) * (vcm_ratio * vdd_now + vcm_offset_v - vcm);
     if (supply_armed) supply_average = supply_average + (1.0 - a_supply) * (vdd_now - supply_average);
-    else supply_average = vdd_now;
     ocm = vcm + outcm_offset_v;
 
     // source resistance
