@@ -92,7 +92,9 @@ records-tables:
 	  --recorded cm_step.ocm_settle_us --recorded cm_step.ocm_overshoot_mv --recorded cm_step.ocm_ring_mv
 
 # real-number model: its own testbenches in CI, and records against the transistors at tt
+# the tests take the design values; the records take the tt file of the model bench where it exists
 MODEL_PARAMS ?= tests/cases/necora_design.params
+MODEL_RECORD_PARAMS ?= $(firstword $(wildcard model/necora_tt.params) tests/cases/necora_design.params)
 MODEL_BUILD := build/model
 IVERILOG ?= iverilog -g2012
 .PHONY: model-test model-gain-record model-noise-record model-bad-inputs
@@ -112,22 +114,25 @@ model-test: $(MODEL_BUILD)/necora_tb.vvp $(MODEL_BUILD)/necora_noise_tb.vvp $(MO
 	vvp -n $(MODEL_BUILD)/necora_tb.vvp +params=$(MODEL_PARAMS)
 	vvp -n $(MODEL_BUILD)/necora_noise_tb.vvp +params=$(MODEL_PARAMS)
 	vvp -n $(MODEL_BUILD)/gain_tb.vvp +params=$(MODEL_PARAMS) > $(MODEL_BUILD)/gain.txt
-	@test $$(grep -c '^code [0-9]* gain_db ' $(MODEL_BUILD)/gain.txt) -eq 83 || { echo "gain_tb printed no 83 gains" >&2; exit 1; }
+	@test $$(grep -c '^code [0-9]* gain_db ' $(MODEL_BUILD)/gain.txt) -eq 83 || { echo "gain_tb did not print 83 gains" >&2; exit 1; }
 
 model-gain-record: $(MODEL_BUILD)/gain_record_tb.vvp
 	@mkdir -p $(RECORDS)/model_gain
 	$(COMMIT) > $(RECORDS)/model_gain/commit
-	vvp -n $< +params=$(MODEL_PARAMS) > $(RECORDS)/model_gain/gain_record.txt
+	vvp -n $< +params=$(MODEL_RECORD_PARAMS) > $(RECORDS)/model_gain/gain_record.txt
 	grep '^#' $(RECORDS)/model_gain/gain_record.txt
 
 model-noise-record: $(MODEL_BUILD)/noise_record_tb.vvp extracted
 	commit=$$($(COMMIT)); signoff sim records/model_records.toml model_noise_spectrum --corner tt --samples 0 --out $(RECORDS)/model_noise; \
 	status=$$?; echo $$commit > $(RECORDS)/model_noise/commit; [ $$status -eq 0 ]
-	vvp -n $< +params=$(MODEL_PARAMS) +rsource=100 +record=$(RECORDS)/model_noise/model_record.txt
+	vvp -n $< +params=$(MODEL_RECORD_PARAMS) +rsource=100 +record=$(RECORDS)/model_noise/model_record.txt
 	$(PYTHON) model/noise_compare.py $(RECORDS)/model_noise/model_record.txt \
-	  $(RECORDS)/model_noise/spec/model_noise_spectrum/tt/noise_spectrum.txt --params $(MODEL_PARAMS) --code 82 --rsource 100
+	  $(RECORDS)/model_noise/spec/model_noise_spectrum/tt/noise_spectrum.txt --params $(MODEL_RECORD_PARAMS) --code 82 --rsource 100 \
+	  > $(RECORDS)/model_noise/compare.txt
+	cat $(RECORDS)/model_noise/compare.txt
 
 model-bad-inputs: $(MODEL_BUILD)/bad_inputs_tb.vvp extracted
 	commit=$$($(COMMIT)); signoff sim records/model_records.toml model_bad_inputs --corner tt --samples 0 --out $(RECORDS)/model_bad_inputs; \
 	status=$$?; echo $$commit > $(RECORDS)/model_bad_inputs/commit; [ $$status -eq 0 ]
-	vvp -n $< +params=$(MODEL_PARAMS) +rsource=100 | tee $(RECORDS)/model_bad_inputs/model.txt
+	vvp -n $< +params=$(MODEL_RECORD_PARAMS) +rsource=100 > $(RECORDS)/model_bad_inputs/model.txt
+	cat $(RECORDS)/model_bad_inputs/model.txt

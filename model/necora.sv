@@ -6,7 +6,9 @@ module necora #(
   parameter real time_step_s = 100e-9,
   parameter integer seed = 1,
   parameter bit noise_on = 1,
+  // worst sample of the psrr row in the sign-off run of commit 00dd83a (slow_hot, sample 14)
   parameter real psrr_db = 57.3,
+  // untrimmed input offset, zero unless a run sets it
   parameter real offset_v = 0.0,
   // output swing of the transistors at tt, code 0 overdriven (model_bad_inputs testbench)
   parameter real out_low_v = 0.005,
@@ -301,11 +303,11 @@ module necora #(
     supply_coupling = 10.0 ** (-psrr_db / 20.0);
     white_scale = $sqrt(1.0 / (2.0 * dt));
 
-    // 1/f bank: poles two a decade from 3.16 Hz to 100 kHz, each a Lorentzian of variance
-    // ln(ratio) for a unit 1/f density (corner 1 Hz at 1 V/sqrt(Hz)); each starts at its own
-    // stationary spread so that the slow poles need no settling
-    // A pole is updated only every stride steps, at least 16 times a time constant, because a
-    // normal deviate is the costliest statement of a step in Icarus.
+    // 1/f bank, two poles a decade from 3.16 Hz to 100 kHz. Each pole is a Lorentzian of
+    // variance ln(ratio), so that the bank sums to a unit 1/f density (1 V^2/Hz at 1 Hz), and
+    // starts at that spread so that the slow poles need no settling. A pole is updated only
+    // every stride steps (16 times a time constant or more), because a normal deviate is the
+    // costliest statement of a step in Icarus.
     ratio = $sqrt(10.0);
     for (int i = 0; i < flicker_poles; i++) begin
       pole_hz = ratio ** (i + 1);
