@@ -115,6 +115,11 @@ model-test: $(MODEL_BUILD)/necora_tb.vvp $(MODEL_BUILD)/necora_noise_tb.vvp $(MO
 	vvp -n $(MODEL_BUILD)/necora_noise_tb.vvp +params=$(MODEL_PARAMS)
 	vvp -n $(MODEL_BUILD)/gain_tb.vvp +params=$(MODEL_PARAMS) > $(MODEL_BUILD)/gain.txt
 	@test $$(grep -c '^code [0-9]* gain_db ' $(MODEL_BUILD)/gain.txt) -eq 83 || { echo "gain_tb did not print 83 gains" >&2; exit 1; }
+	grep -v '^gbw_hz ' $(MODEL_PARAMS) > $(MODEL_BUILD)/missing.params
+	sed 's/^a0_db 0 .*/a0_db 0 high/' $(MODEL_PARAMS) > $(MODEL_BUILD)/unparsed.params
+	vvp -n $(MODEL_BUILD)/gain_tb.vvp +params=$(MODEL_BUILD)/missing.params | grep -q 'FATAL.*gbw_hz is missing'
+	vvp -n $(MODEL_BUILD)/gain_tb.vvp +params=$(MODEL_BUILD)/unparsed.params | grep -q 'FATAL.*unparsed line'
+	vvp -n $(MODEL_BUILD)/gain_tb.vvp +params=$(MODEL_BUILD)/absent.params | grep -q 'FATAL.*cannot open'
 
 model-gain-record: $(MODEL_BUILD)/gain_record_tb.vvp
 	@mkdir -p $(RECORDS)/model_gain
