@@ -50,7 +50,7 @@ def render(ri, rf):
         "# design values for the model's tests, written by model/design_params.py from the ohm",
         "# comments of ip/necora_string.spice; the op-amp noise is a fit of white plus 1/f to the",
         "# input noise spectrum from 100 Hz to 10 kHz of the model_noise_spectrum testbench at tt",
-        "# (extracted core of commit bd02ad2), less the strings' thermal noise",
+        "# (extracted core, commit e00d08b), less the strings' thermal noise",
     ]
     lines += ["ri_ohm %d %.1f" % (k, value) for k, value in enumerate(ri)]
     lines += ["rf_ohm %d %.1f" % (k, value) for k, value in enumerate(rf)]
