@@ -208,6 +208,11 @@ module necora #(
     decoded = 1;
   endtask
 
+  // input-referred noise density of the selected code at the source, for testbenches
+  function automatic real input_density(input real frequency_hz);
+    return $sqrt(white_v ** 2 + flicker_scale ** 2 / frequency_hz) * (ri_code + rsource) / ri_code;
+  endfunction
+
   task automatic step();
     real vdd_now, vinp, vinn, vpin_p, vpin_n, drive, noise, top, bottom;
 

@@ -131,3 +131,22 @@ def test_failed_log():
     assert mb.failed("Error: unknown subckt: xdut")
     assert mb.failed("Warning from checkvalid: vector cf_low is not available")
     assert not mb.failed("gain_error_db = 0.01\nNote: Simulation executed from .control section")
+
+
+def test_band_rms_of_a_flat_and_a_flicker_density():
+    frequency = 10 ** (2 + np.arange(41) / 20)
+    assert mb.band_rms(frequency, np.full(41, 10e-9)) == pytest.approx(10e-9 * math.sqrt(9900), rel=1e-9)
+    flicker = 1e-6 / np.sqrt(frequency)
+    assert mb.band_rms(frequency, flicker) == pytest.approx(1e-6 * math.sqrt(math.log(100)), rel=2e-3)
+    with pytest.raises(mb.BenchError):
+        mb.band_rms(frequency[:30], np.full(30, 10e-9))
+
+
+def test_parse_densities():
+    text = "# header\ndensity 82 100 1e-8\ndensity 82 10000 2e-8\ndensity 0 100 3e-7\n"
+    parsed = mb.parse_densities(text)
+    assert sorted(parsed) == [0, 82]
+    assert parsed[82][1, 1] == 2e-8
+    for garbled in ("density 82 100\n", "noise 82 100 1e-8\n", "density 82 100 high\n"):
+        with pytest.raises(mb.BenchError):
+            mb.parse_densities(garbled)

@@ -192,18 +192,45 @@ def failed(log):
     return False
 
 
-def icarus(folder, params_file, rsource):
+def icarus(folder, testbench, params_file, rsource):
+    """Compiles the model with one of its testbenches in model/ and returns what the run printed."""
     model = ROOT / "model"
-    binary = folder / "gain_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(model / "necora.sv"), str(model / "gain_tb.sv")],
-                   check=True, capture_output=True, text=True)
+    binary = folder / f"{testbench}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", testbench, "-o", str(binary), str(model / "necora.sv"),
+                    str(model / f"{testbench}.sv")], check=True, capture_output=True, text=True)
     run = subprocess.run(["vvp", "-n", str(binary), f"+params={params_file}", f"+rsource={rsource:g}",
                           f"+vdd={float(os.environ['SIGNOFF_VDD']):g}"],
                          cwd=folder, capture_output=True, text=True)
-    (folder / "gain_tb.log").write_text(run.stdout + run.stderr)
+    (folder / f"{testbench}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
-        raise BenchError("gain_tb: failed, see gain_tb.log")
-    return parse_gains(run.stdout)
+        raise BenchError(f"{testbench}: failed, see {testbench}.log")
+    return run.stdout
+
+
+def parse_densities(text):
+    """Lines `density K F D`; lines starting with # are comments."""
+    densities = {}
+    for line in text.split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            if len(words) != 4 or words[0] != "density":
+                raise ValueError
+            code, frequency, density = int(words[1]), float(words[2]), float(words[3])
+        except ValueError as error:
+            raise BenchError(f"density_tb: unparsed line {line!r}") from error
+        densities.setdefault(code, []).append((frequency, density))
+    return {code: np.array(points) for code, points in densities.items()}
+
+
+def band_rms(frequency, density, band=NOISE_BAND):
+    """rms of a density over the band, trapezoids in frequency on the points inside it."""
+    inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
+    if inside.sum() < 2 or frequency[inside][0] > band[0] * 1.001 or frequency[inside][-1] < band[1] * 0.999:
+        raise BenchError("the density does not span the band")
+    f, power = frequency[inside], density[inside] ** 2
+    return math.sqrt(float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(f))))
 
 
 def parse_gains(text):
@@ -280,8 +307,9 @@ def bench_gain(folder):
     params_file = folder / "necora.params"
     write_params(params_file, params, f"from the core and string runs at {corner}")
 
-    model_source = icarus(folder, params_file, SOURCE_OHM)
-    model_pins = icarus(folder, params_file, 0.0)
+    model_source = parse_gains(icarus(folder, "gain_tb", params_file, SOURCE_OHM))
+    model_pins = parse_gains(icarus(folder, "gain_tb", params_file, 0.0))
+    model_noise = parse_densities(icarus(folder, "density_tb", params_file, SOURCE_OHM))
     transistors_source, transistors_pins, log = transistor_gains(folder)
     error, code = worst_error(model_source, transistors_source)
     error_pins, code_pins = worst_error(model_pins, transistors_pins)
@@ -296,8 +324,20 @@ def bench_gain(folder):
     print(f"gain_error_pins_code = {code_pins}")
     for name in ("a0_db", "gbw_hz", "en_white_v", "en_corner_hz", "vcm_ratio", "vcm_tau_s", "cf_low_f", "cf_wide_f"):
         print(f"{name} = {params[(name, 0)]:.6g}")
-    print(f"noise_c82_transistors_uv = {printed(log, 'noise_c82_uv'):.4f}")
-    print(f"noise_c0_transistors_uv = {printed(log, 'noise_c0_uv'):.4f}")
+    for code in (82, 0):
+        spectrum = read_table(folder / f"model_amp_noise_c{code}.txt", ["frequency", "inoise_spectrum"])
+        if code not in model_noise or not np.allclose(model_noise[code][:, 0], spectrum["frequency"], rtol=1e-6):
+            raise BenchError(f"code {code}: model and transistor noise on different frequencies")
+        transistors = band_rms(spectrum["frequency"], spectrum["inoise_spectrum"])
+        model = band_rms(model_noise[code][:, 0], model_noise[code][:, 1])
+        name = "model_noise.txt" if code == 82 else f"model_noise_c{code}.txt"
+        rows = ["frequency_hz transistors_v model_v"]
+        rows += [f"{f:.6g} {t:.6e} {m:.6e}" for f, t, m in
+                 zip(spectrum["frequency"], spectrum["inoise_spectrum"], model_noise[code][:, 1])]
+        (folder / name).write_text("\n".join(rows) + "\n")
+        print(f"noise_c{code}_transistors_uv = {printed(log, f'noise_c{code}_uv'):.4f}")
+        print(f"noise_c{code}_model_uv = {1e6 * model:.4f}")
+        print(f"noise_c{code}_error_db = {20 * math.log10(model / transistors):.3f}")
 
 
 def bench_law(folder):
@@ -309,7 +349,7 @@ def bench_law(folder):
     params_file = folder / "necora.params"
     write_params(params_file, params, f"from the string run at {corner}, the rest from {DEFAULTS.name}")
 
-    gains = icarus(folder, params_file, 0.0)
+    gains = parse_gains(icarus(folder, "gain_tb", params_file, 0.0))
     error, code = worst_error(gains, [law_db(k) for k in range(CODES)])
     print(f"law_error_db = {error:.5f}")
     print(f"law_error_code = {code}")
