@@ -6,11 +6,13 @@ vcode code 0 dc 0
 .include bench/selects_swept.inc
 .include bench/model_string_dut.inc
 
-* both ends at vcm, the input end moved by +-1 mV; the bus carries only the op-amp's gate load,
-* as in the amplifier, so the tap switch carries no current
+* The input end moves by +-1 mV around vcm. A bench amplifier of gain 1e6 drives the output
+* end and holds the bus at vcm, as the op-amp does, so the selected switch carries no signal
+* current and the off switches leak into a virtual ground, as in the amplifier.
 vref vcm 0 {vcm_dc}
 vin in vcm dc 0
-vout out vcm dc 0
+eamp drive vcm bus vcm -1e6
+vout out drive dc 0
 
 * for the feedback capacitance the bus is held at vcm through a 0 V source
 rhold bus hold 1e15
@@ -23,11 +25,12 @@ option numdgt=12
 
 dc vin -1m 1m 2m vcode 0 82 1
 let code = v(code)
-let tap = v(bus) - v(vcm)
+let output = v(out) - v(vcm)
 let current = i(vin)
-wrdata model_string_sweep.txt code tap current
+wrdata model_string_sweep.txt code output current
 
-* feedback capacitance seen from the output at 1 MHz, both ranges
+* feedback capacitance seen from the output at 1 MHz, both ranges, the bench amplifier off
+alter @eamp[gain] = 0
 alter rhold = 1m
 alter @vin[acmag] = 0
 alter @vout[acmag] = 1

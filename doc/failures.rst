@@ -233,3 +233,11 @@ Unity crossing as the gain-bandwidth product
    9.2 MHz at slow_cold against 3.3 MHz from the one-pole region. The model
    bench reads the product at 100 kHz, which sets the model's loop pole
    at code k to the feedback factor times that figure.
+
+Off-switch leakage in the string's parameters
+   The first string bench of the model left the bus floating, so the 82 off
+   switches leaked between taps instead of into a virtual ground. At
+   fast_hot the model's gain read 0.037 dB below the transistors at code 82
+   and 0.006 dB at code 0. A bench amplifier of gain 1e6 now drives the
+   string's output end and holds the bus at vcm, as the op-amp does, and
+   the error at fast_hot is 0.001 dB.

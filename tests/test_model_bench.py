@@ -22,18 +22,20 @@ def test_string_resistances_recover_known_taps():
     ri = np.linspace(600e3, 10e3, mb.CODES)
     rf = 1.1e6 - ri
     step = 2e-3
-    code, tap = sweep(-0.5 * step * rf / (ri + rf), 0.5 * step * rf / (ri + rf))
-    _, current = sweep(0.5 * step / (ri + rf), -0.5 * step / (ri + rf))
-    got_ri, got_rf = mb.string_resistances(code, tap, current, step)
+    code, output = sweep(0.5 * step * rf / ri, -0.5 * step * rf / ri)
+    _, current = sweep(0.5 * step / ri, -0.5 * step / ri)
+    got_ri, got_rf = mb.string_resistances(code, output, current, step)
     assert np.allclose(got_ri, ri, rtol=1e-9)
     assert np.allclose(got_rf, rf, rtol=1e-9)
+    _, current = sweep(-0.5 * step / ri, 0.5 * step / ri)
+    assert np.allclose(mb.string_resistances(code, output, current, step)[0], ri, rtol=1e-9)
 
 
-def test_string_resistances_refuse_a_tap_moving_against_its_input():
-    code, tap = sweep(0.5e-3, -0.5e-3)
+def test_string_resistances_refuse_an_output_moving_with_its_input():
+    code, output = sweep(-0.05, 0.05)
     _, current = sweep(1e-9, -1e-9)
     with pytest.raises(mb.BenchError):
-        mb.string_resistances(code, tap, current)
+        mb.string_resistances(code, output, current)
 
 
 def test_slopes_need_two_points_per_code():

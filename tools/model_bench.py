@@ -77,14 +77,14 @@ def slopes(code, value, step):
     return result
 
 
-def string_resistances(code, tap, current, step=2e-3):
-    """Input and feedback resistance of each tap: the sweep moves the input end by step with the
-    output end and the tap's load still, so the tap divides as rf / (ri + rf)."""
-    share = slopes(code, tap, step)
-    total = step / np.abs(slopes(code, current, 1.0))
-    if np.any(share <= 0) or np.any(share >= 1):
-        raise BenchError("tap share outside (0, 1)")
-    return (1 - share) * total, share * total
+def string_resistances(code, output, current, step=2e-3):
+    """Input and feedback resistance of each tap, with the bus held at a virtual ground: the
+    input end moves by step, the input current gives ri and the output's move gives rf / ri."""
+    ri = step / np.abs(slopes(code, current, 1.0))
+    ratio = -slopes(code, output, step)
+    if np.any(ratio <= 0):
+        raise BenchError("the output does not move against the input")
+    return ri, ratio * ri
 
 
 def crossing(frequency, magnitude, level):
@@ -255,8 +255,8 @@ def parse_gains(text):
 
 def string_params(folder, vcm):
     log = ngspice(folder, "bench/model_string.sp", "model_string", {"vcm_dc": vcm})
-    sweep = read_table(folder / "model_string_sweep.txt", ["code", "tap", "current"])
-    ri, rf = string_resistances(sweep["code"], sweep["tap"], sweep["current"])
+    sweep = read_table(folder / "model_string_sweep.txt", ["code", "output", "current"])
+    ri, rf = string_resistances(sweep["code"], sweep["output"], sweep["current"])
     params = {}
     for k in range(CODES):
         params[("ri_ohm", k)] = ri[k]
