@@ -536,18 +536,110 @@ dummies. The strings are not drawn yet.
 Model
 -----
 
-The real-number SystemVerilog model ``model/necora.sv`` is meant for
-top-level simulation. It covers the gain of every code, the noise, the
-bandwidth and the supply coupling, and takes its parameters from block
-simulations that CI makes at the same corner. The model testbench ``model``
-runs the model and the transistors at every code and corner and writes both
-gains and both input noise densities to its run folder. The row
-``model_gain`` holds the model's gain within 0.1 dB of the transistors' at
-every code and every corner.
+The real-number SystemVerilog model ``model/necora.sv`` stands in for the
+amplifier in top-level simulation (Icarus Verilog 13, ``iverilog -g2012``). It
+has the IP's pins and steps on a fixed time step. The input ports carry the
+source's open-circuit voltage, so a source resistance set by ``rsource_ohm``
+divides against the input resistance of the selected code as it does on
+silicon. With ``rsource_ohm`` at zero the ports are the pins.
 
-The following are not in this datasheet yet, because the model testbench has
-not run: the model's pins and parameter table, the figure of the row
-``model_gain`` (the characteristics read not measured), and the plots of the
-model against the transistors. ``make datasheet-plots`` draws those plots
-(``datasheet_model_gain.png`` and ``datasheet_model_noise.png``) once a run
-folder holds the model testbench's data.
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Description
+   * - vdd
+     - input real
+     - supply voltage
+   * - inp, inn
+     - input real
+     - source voltages (pin voltages when ``rsource_ohm`` is zero)
+   * - outp, outn
+     - output real
+     - outputs, clipped to 5 mV above ground and 96 mV below vdd
+   * - vcm
+     - output real
+     - common-mode reference
+   * - sel[82:0]
+     - input logic
+     - one select per tap
+   * - wide_range
+     - input logic
+     - range pin
+
+For code k with input resistance R_in(k) and feedback resistance R_out(k) of
+one string, op-amp gain A_0 and gain-bandwidth product GBW, the model computes:
+
+* the gain G_k = (R_out/R_in) / (1 + (1 + R_out/R_in) / A_0), inverting,
+  from the pins, and G_k R_in / (R_in + R_s) from a source of R_s a side;
+* two poles, the feedback pole 1 / (2π R_out C_f) with C_f of the range pin
+  and the loop pole β GBW with β = R_in / (R_in + R_out);
+* input noise of density e_n² (1 + f_c/f) (1 + R_in/R_out)² + 2 · 4kT (R_in +
+  R_in²/R_out), where e_n and f_c are the op-amp's white density and 1/f
+  corner, drawn from ``$dist_normal`` with a seed and a bank of first-order
+  filters for the 1/f part;
+* vcm = a_vcm · vdd + v_vcm through one pole of time constant τ_vcm, and the
+  output common mode at vcm plus a fixed offset;
+* the differential supply coupling (vdd less its 20 Hz average) times
+  10^(-psrr_db/20);
+* the untrimmed offset ``offset_v`` added at the input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module parameter
+     - Default
+     - Meaning
+   * - ``params_file``
+     - ``model/necora_tt.params``
+     - parameter file, also set by ``+params=FILE``
+   * - ``rsource_ohm``
+     - 0
+     - source resistance a side, also ``+rsource=OHMS``
+   * - ``time_step_s``
+     - 100 ns
+     - time step
+   * - ``seed``, ``noise_on``
+     - 1, 1
+     - noise seed and switch
+   * - ``psrr_db``
+     - 57.3 dB
+     - differential supply rejection
+   * - ``offset_v``
+     - 0
+     - input offset
+
+The parameter file holds R_in and R_out of every code, C_f of both ranges,
+A_0, GBW, e_n, f_c, a_vcm, v_vcm, τ_vcm, the output common-mode offset and the
+temperature. The model testbench ``model`` of ``signoff/necora.toml`` writes it
+at every corner from block simulations. The string alone, with a bench
+amplifier holding its bus at vcm, gives R_in, R_out and C_f. The extracted
+core, open at dc through 1 GH with both strings as its load, gives A_0, GBW
+(read at 100 kHz, where the loop has one pole), the noise density fitted from
+100 Hz to 10 kHz, and the supply's path to vcm and to the output common mode.
+``model/necora_tt.params`` is the file of the tt run, copied by ``make
+model-params``.
+
+The differential supply coupling exists only through mismatch. The nominal
+psrr testbench at tt reads about 176 dB, so ``psrr_db`` is not fitted. Its
+default is the worst sample of the psrr row, 57.3 dB at slow_hot sample 14 in
+the CI run of 00dd83a, and a top-level run can set it. The offset is zero by
+default. The records give its spread (sigma 112 µV at code 82 at the input,
+see Untrimmed offset).
+
+The model prints a warning and follows the transistors for a select word that
+is not one-hot, a range pin that disagrees with the code and a supply below
+1.14 V. With no select high the bus floats and the outputs hold. With two
+selects high the string between their taps is shorted, so the input tap of
+the higher code and the feedback tap of the lower code set the gain. A wrong
+range pin leaves the dc gain alone and moves the feedback pole. Below 1.14 V
+the gain holds and the swing shrinks with the rail.
+
+The model testbench runs the model in Icarus and the whole amplifier on
+transistors at every code and corner (row ``model_gain``), and compares the
+model's noise with the transistors' .noise at codes 0 and 82. The figures are
+in the characteristics and in the plots below. The records keep the model
+against the transistors for the bad inputs, the gain from 20 Hz to 20 kHz and
+a 1 s noise record at code 82.
+
