@@ -45,7 +45,8 @@ def test_model_row_unmeasured_and_row_without_typical(tmp_path):
     run = write_run(tmp_path, values, [("model text", "at most 0.1"), ("window text", "at least -15, at most 15")])
     table = results_table.read_table(run / "spec" / "table.md")
     lines = results_table.characteristics(table, ROWS, results_table.all_values(run / "spec" / "values.csv"), "extracted")
-    assert cells_of(lines, "model_gain") == ["", "not measured", "", "at most 0.1", "u", "model"]
+    assert cells_of(lines, "model_gain") == ["", "not measured", "", "at most 0.1", "u",
+                                            "model against the extracted core, schematic strings"]
     assert cells_of(lines, "window")[:3] == ["-4", "n/a", "2"]
 
 

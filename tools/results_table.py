@@ -59,6 +59,17 @@ def typical_values(path):
     return values
 
 
+# rows of the model's benches come from the model, compared with what the netlist gives
+MODEL_SOURCES = {
+    "model": "model against the extracted core, schematic strings",
+    "model_law": "model with the schematic string",
+}
+
+
+def source_of(spec, netlist):
+    return MODEL_SOURCES.get(spec["figure"].split(".")[0], netlist)
+
+
 def render(table, rows, typical, netlist):
     out = [
         "| Row | Limit | Typical | Worst | Where | Unit | Netlist | Status in signoff's words |",
@@ -76,7 +87,7 @@ def render(table, rows, typical, netlist):
         else:
             shown = "n/a"
         out.append(f"| {name} | {line['Limit']} | {shown} | {line['Worst']} | {line['Where']} | {line['Unit']} "
-                   f"| {netlist} | {line['Status']} |")
+                   f"| {source_of(spec, netlist)} | {line['Status']} |")
     return out
 
 
@@ -108,7 +119,7 @@ def typical_of(spec, points):
     return float(statistics.median(at_typical))
 
 
-def characteristics(table, rows, values, netlist, model_bench="model"):
+def characteristics(table, rows, values, netlist):
     """List-table lines: each row's least, typical and greatest value over corners and seeds."""
     out = [
         ".. list-table::",
@@ -134,7 +145,7 @@ def characteristics(table, rows, values, netlist, model_bench="model"):
             cells = [f"{min(numbers):.4g}", "n/a" if typical is None else f"{typical:.4g}", f"{max(numbers):.4g}"]
         else:
             cells = ["", "not measured", ""]
-        source = "model" if spec["figure"].split(".")[0] == model_bench else netlist
+        source = source_of(spec, netlist)
         out.append(f"   * - {line['Row']}")
         for cell in [f"``{spec['name']}``"] + cells + [line["Limit"], line["Unit"], source]:
             out.append(f"     - {cell}" if cell else "     -")
