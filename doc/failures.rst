@@ -241,3 +241,12 @@ Off-switch leakage in the string's parameters
    and 0.006 dB at code 0. A bench amplifier of gain 1e6 now drives the
    string's output end and holds the bus at vcm, as the op-amp does, and
    the error at fast_hot is 0.001 dB.
+
+Two poles of their own in the model
+   The model first stepped the feedback-capacitor pole 1 / (2π R_out C_f)
+   and the loop pole β GBW as two separate poles. At code 82 its gain fell
+   1.03 dB at 20 kHz against 1.34 dB for the transistors (noise record at
+   tt), because C_f also lifts the feedback factor above its corner, which
+   gives the loop gain 6° of lead at 20 kHz (loop testbench). The model now
+   steps the two real poles of 1 + s (1/(β ω_u) + R_out C_f) + s² R_out C_f / ω_u,
+   which gives 1.38 dB.

@@ -45,7 +45,7 @@ module necora #(
   integer noise_seed;
 
   // state
-  real pole_feedback, pole_loop, supply_average, vod, ocm;
+  real pole_slow, pole_fast, supply_average, vod, ocm;
   real a_vcm, a_supply, supply_coupling, white_scale;
   real flicker [0:flicker_poles - 1];
   real flicker_a [0:flicker_poles - 1];
@@ -58,7 +58,7 @@ module necora #(
   logic wide_seen;
   bit decoded;
   bit connected;
-  real gain, a_feedback, a_loop, ri_code, rf_code, white_v, flicker_scale;
+  real gain, a_slow, a_fast, ri_code, rf_code, white_v, flicker_scale;
 
   // messages, one for each event
   integer warnings = 0;
@@ -155,7 +155,7 @@ module necora #(
   // Per-code figures are worked out again only when the select word or the range pin moves.
   task automatic decode();
     integer high, first, last;
-    real ideal, beta, cf, noise_gain, a0;
+    real ideal, beta, cf, noise_gain, a0, linear, square, root;
 
     high = 0;
     first = -1;
@@ -192,10 +192,17 @@ module necora #(
       ideal = rf_code / ri_code;
       gain = ideal / (1.0 + (1.0 + ideal) / a0);
 
+      // Cf lifts the feedback factor where it shunts rf, so the loop and Cf share one
+      // response, 1 / (1 + s (1 / (beta wu) + rf cf) + s^2 rf cf / wu), whose two real poles
+      // are stepped one after the other. Two poles of their own (1 / (rf cf) and beta wu)
+      // read 0.35 dB less droop at code 82 and 20 kHz than the transistors.
       cf = (wide_range === 1'b1) ? cf_wide_f : cf_low_f;
-      beta = ri_code / (ri_code + rf_code);
-      a_feedback = $exp(-dt / (rf_code * cf));
-      a_loop = $exp(-2.0 * pi * beta * gbw_hz * dt);
+      beta = (ri_code + rsource) / (ri_code + rsource + rf_code);
+      linear = 1.0 / (beta * 2.0 * pi * gbw_hz) + rf_code * cf;
+      square = rf_code * cf / (2.0 * pi * gbw_hz);
+      root = $sqrt(linear * linear - 4.0 * square);
+      a_slow = $exp(-2.0 * dt / (linear + root));
+      a_fast = $exp(-2.0 * dt / (linear - root));
 
       noise_gain = 1.0 + ri_code / rf_code;
       white_v = $sqrt(en_white_v ** 2 * noise_gain ** 2
@@ -265,10 +272,10 @@ module necora #(
     // closed loop
     if (connected) begin
       drive = -gain * (vpin_p - vpin_n + offset_v + noise);
-      pole_feedback = a_feedback * pole_feedback + (1.0 - a_feedback) * drive;
-      pole_loop = a_loop * pole_loop + (1.0 - a_loop) * pole_feedback;
+      pole_slow = a_slow * pole_slow + (1.0 - a_slow) * drive;
+      pole_fast = a_fast * pole_fast + (1.0 - a_fast) * pole_slow;
     end
-    vod = pole_loop + (vdd_now - supply_average) * supply_coupling;
+    vod = pole_fast + (vdd_now - supply_average) * supply_coupling;
 
     // output swing
     top = vdd_now - out_headroom_v;
@@ -284,8 +291,8 @@ module necora #(
     outp = 0.0;
     outn = 0.0;
     vcm = 0.0;
-    pole_feedback = 0.0;
-    pole_loop = 0.0;
+    pole_slow = 0.0;
+    pole_fast = 0.0;
     supply_average = 0.0;
     decoded = 0;
     connected = 0;

@@ -62,12 +62,21 @@ package necora_check;
     return 20.0 * $log10(ratio < 0.0 ? -ratio : ratio);
   endfunction
 
-  // continuous two-pole response, feedback capacitor and loop
+  // continuous response of the loop with Cf across rf, 1 / (1 + s b + s^2 c)
   function automatic real response(input real ri, input real rf, input real cf, input real hz);
-    real feedback_hz, loop_hz;
-    feedback_hz = 1.0 / (2.0 * pi * rf * cf);
-    loop_hz = ri / (ri + rf) * gbw_hz;
-    return 1.0 / $sqrt((1.0 + (hz / feedback_hz) ** 2) * (1.0 + (hz / loop_hz) ** 2));
+    real w, b, c;
+    w = 2.0 * pi * hz;
+    b = (ri + rf) / (ri * 2.0 * pi * gbw_hz) + rf * cf;
+    c = rf * cf / (2.0 * pi * gbw_hz);
+    return 1.0 / $sqrt((1.0 - w * w * c) ** 2 + (w * b) ** 2);
+  endfunction
+
+  // the two real poles of that response (sign -1 for the slow one, +1 for the fast one)
+  function automatic real pole_hz(input real ri, input real rf, input real cf, input real sign);
+    real b, c;
+    b = (ri + rf) / (ri * 2.0 * pi * gbw_hz) + rf * cf;
+    c = rf * cf / (2.0 * pi * gbw_hz);
+    return 1.0 / (pi * (b - sign * $sqrt(b * b - 4.0 * c)));
   endfunction
 
   // power response of a one-pole filter stepped at dt (exact, zero-order hold)
@@ -408,9 +417,11 @@ module necora_noise_tb;
 
   // expected variance through the model's sampled poles and the measurement filters
   function automatic real expected_variance(input integer k, input bit wide, input bit band);
-    real ri, rf, noise_gain, white, flicker, hz, next, sum, density, gain, step;
+    real ri, rf, noise_gain, white, flicker, hz, next, sum, density, gain, step, slow_hz, fast_hz;
     ri = ri_ohm[k];
     rf = rf_ohm[k];
+    slow_hz = pole_hz(ri, rf, wide ? cf_wide_f : cf_low_f, -1.0);
+    fast_hz = pole_hz(ri, rf, wide ? cf_wide_f : cf_low_f, 1.0);
     noise_gain = 1.0 + ri / rf;
     white = en_white_v ** 2 * noise_gain ** 2 + 8.0 * boltzmann * (temp_c + 273.15) * (ri + ri ** 2 / rf);
     flicker = en_white_v ** 2 * noise_gain ** 2 * en_corner_hz;
@@ -421,8 +432,7 @@ module necora_noise_tb;
       next = hz * step;
       if (next > 0.5 / dt) next = 0.5 / dt;
       density = (white + flicker / hz) * gain ** 2
-                * sampled_pole(1.0 / (2.0 * pi * rf * (wide ? cf_wide_f : cf_low_f)), hz, dt)
-                * sampled_pole(ri / (ri + rf) * gbw_hz, hz, dt)
+                * sampled_pole(slow_hz, hz, dt) * sampled_pole(fast_hz, hz, dt)
                 * (hz / high_pass_hz) ** 2 / (1.0 + (hz / high_pass_hz) ** 2);
       if (band) density = density / (1.0 + (hz / low_pass_hz) ** 2);
       sum += density * (next - hz);
