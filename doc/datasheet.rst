@@ -573,8 +573,9 @@ one string, op-amp gain A_0 and gain-bandwidth product GBW, the model computes:
 
 * the gain G_k = (R_out/R_in) / (1 + (1 + R_out/R_in) / A_0), inverting,
   from the pins, and G_k R_in / (R_in + R_s) from a source of R_s a side;
-* two poles, the feedback pole 1 / (2π R_out C_f) with C_f of the range pin
-  and the loop pole β GBW with β = R_in / (R_in + R_out);
+* the closed-loop response 1 / (1 + s (1/(β ω_u) + R_out C_f) + s² R_out C_f / ω_u)
+  with ω_u = 2π GBW, β = (R_in + R_s) / (R_in + R_s + R_out) and C_f of the
+  range pin, stepped as its two real poles;
 * input noise of density e_n² (1 + f_c/f) (1 + R_in/R_out)² + 2 · 4kT (R_in +
   R_in²/R_out), where e_n and f_c are the op-amp's white density and 1/f
   corner, drawn from ``$dist_normal`` with a seed and a bank of first-order
