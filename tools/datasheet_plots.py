@@ -117,8 +117,7 @@ def model_noise(path):
 
 
 def collect(run):
-    """Every data set of the plots. The model bench is optional until it exists, and is
-    left out with a note; every other missing or garbled file fails."""
+    """Every data set of the plots; a missing or garbled file fails."""
     data = {}
 
     # gain and step error, tt samples
@@ -144,15 +143,10 @@ def collect(run):
                        for corner in STARTUP_CORNERS]
 
     # model against transistors
-    model = run / "spec" / "model"
-    if model.is_dir():
-        corners = sorted(path.name for path in model.iterdir() if path.is_dir())
-        if not corners:
-            raise RecordError(f"{model}: no runs")
-        data["model_gain"] = [(corner, *model_gain(model / corner / "model_gain.txt")) for corner in corners]
-        data["model_noise"] = [(corner, *model_noise(model / corner / "model_noise.txt")) for corner in corners]
-    else:
-        print(f"datasheet_plots: {model} does not exist, so the model plots are not made", file=sys.stderr)
+    data["model_gain"] = [(corner, *model_gain(corner_folder(run, "model", corner) / "model_gain.txt"))
+                          for corner in CORNERS]
+    data["model_noise"] = [(corner, *model_noise(corner_folder(run, "model", corner) / "model_noise.txt"))
+                           for corner in CORNERS]
     return data
 
 
@@ -256,25 +250,24 @@ def draw(data, out, label):
     save(figure, "startup")
 
     # model against transistors
-    if "model_gain" in data:
-        figure, axis = plt.subplots(figsize=SIZE_INCHES)
-        for corner, codes, _, _, error in data["model_gain"]:
-            axis.plot(codes, error, label=corner)
-        axis.set_xlabel("code")
-        axis.set_ylabel("model - transistors (dB)")
-        axis.set_title("Gain of the model against the transistors, model")
-        axis.legend()
-        save(figure, "model_gain")
+    figure, axis = plt.subplots(figsize=SIZE_INCHES)
+    for corner, codes, _, _, error in data["model_gain"]:
+        axis.plot(codes, error, label=corner)
+    axis.set_xlabel("code")
+    axis.set_ylabel("model - transistors (dB)")
+    axis.set_title("Gain of the model against the transistors, model")
+    axis.legend()
+    save(figure, "model_gain")
 
-        figure, axis = plt.subplots(figsize=SIZE_INCHES)
-        for index, (corner, frequency, transistors, model) in enumerate(data["model_noise"]):
-            axis.loglog(frequency, transistors * 1e9, color=f"C{index}", label=f"transistors {corner}")
-            axis.loglog(frequency, model * 1e9, "--", color=f"C{index}", label=f"model {corner}")
-        axis.set_xlabel("frequency (Hz)")
-        axis.set_ylabel("input noise (nV/√Hz)")
-        axis.set_title("Input noise of the model against the transistors, model")
-        axis.legend(ncol=2)
-        save(figure, "model_noise")
+    figure, axis = plt.subplots(figsize=SIZE_INCHES)
+    for index, (corner, frequency, transistors, model) in enumerate(data["model_noise"]):
+        axis.loglog(frequency, transistors * 1e9, color=f"C{index}", label=f"transistors {corner}")
+        axis.loglog(frequency, model * 1e9, "--", color=f"C{index}", label=f"model {corner}")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input noise (nV/√Hz)")
+    axis.set_title("Input noise of the model against the transistors, model")
+    axis.legend(ncol=2)
+    save(figure, "model_noise")
     return written
 
 
