@@ -281,8 +281,13 @@ module necora #(
     top = vdd_now - out_headroom_v;
     if (top < 0.0) top = 0.0;
     bottom = out_low_v < top ? out_low_v : top;
-    outp = clip(ocm + vod / 2.0, bottom, top);
-    outn = clip(ocm - vod / 2.0, bottom, top);
+
+    // With one side at its limit the differential loop still holds its output and the
+    // common mode gives way, as on the transistors (outputs at 5 mV and 1.104 V overdriven).
+    vod = clip(vod, bottom - top, top - bottom);
+    ocm = clip(ocm, bottom + (vod < 0.0 ? -vod : vod) / 2.0, top - (vod < 0.0 ? -vod : vod) / 2.0);
+    outp = ocm + vod / 2.0;
+    outn = ocm - vod / 2.0;
   endtask
 
   initial begin

@@ -58,6 +58,10 @@ package necora_check;
     return ideal / (1.0 + (1.0 + ideal) / 10.0 ** (a0_db / 20.0));
   endfunction
 
+  function automatic real abs_of(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
   function automatic real db(input real ratio);
     return 20.0 * $log10(ratio < 0.0 ? -ratio : ratio);
   endfunction
@@ -354,7 +358,7 @@ module necora_tb;
     code(0, 1'b1);
     source_v = 2.0;
     #(hold_ns);
-    check(outp == dut.out_low_v && outn == 1.2 - dut.out_headroom_v,
+    check(abs_of(outp - dut.out_low_v) < 1.0e-6 && abs_of(outn - (1.2 - dut.out_headroom_v)) < 1.0e-6,
           $sformatf("overdriven outputs at %.4f V and %.4f V", outp, outn));
     source_v = 0.0;
     #(hold_ns);
