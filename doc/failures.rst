@@ -249,4 +249,4 @@ Two poles of their own in the model
    tt), because C_f also lifts the feedback factor above its corner, which
    gives the loop gain 6° of lead at 20 kHz (loop testbench). The model now
    steps the two real poles of 1 + s (1/(β ω_u) + R_out C_f) + s² R_out C_f / ω_u,
-   which gives 1.38 dB.
+   which gives 1.40 dB in the gain record of the model.
