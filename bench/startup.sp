@@ -114,38 +114,44 @@ print cases ramps_failed
 * through its low-pass, so this one run goes to 20 ms with the step held to 20 us at most,
 * which the truncation-error control refines while the bias starts (5 us gave the same time
 * to 1 us at tt).
-alterparam code=82
-alterparam wide=0
-alterparam zero_state=0
-alterparam ramp=100n
-alterparam dip=1
-reset
-tran 20u 20m 0 20u
+* It runs only when every start-up check passed: after a failed start the settling time means
+* nothing, and a dead reference can stop the long transient, which would void the row's figure.
+if failed = 0
+  alterparam code=82
+  alterparam wide=0
+  alterparam zero_state=0
+  alterparam ramp=100n
+  alterparam dip=1
+  reset
+  tran 20u 20m 0 20u
 
-* final value from the last 2 ms, which must agree with the 2 ms before to 50 uV
-let vcm_final = -1
-let vcm_before = -1
-let vcm_settle = -1
-meas tran vcm_final avg v(vcm) from=18m to=20m
-meas tran vcm_before avg v(vcm) from=16m to=18m
-let vcm_error = abs(v(vcm) - vcm_final)
-meas tran vcm_settle when vcm_error=1e-3 cross=last
-let vcm_drift_uv = abs(vcm_final - vcm_before) * 1e6
-if (vcm_final lt 0.1) or (vcm_before lt 0.1)
-  echo "Error: final vcm not measured"
-end
-if vcm_drift_uv gt 50
-  echo "Error: vcm still moving at the end of the run, $&vcm_drift_uv uV over 2 ms"
-end
-if (vcm_settle le 0) or (vcm_settle gt 16e-3)
-  echo "Error: vcm settling time not found inside the run"
-end
-let vcm_settle_ms = vcm_settle * 1e3
-let vcm_final_v = vcm_final
-print vcm_settle_ms vcm_final_v vcm_drift_uv
+  * final value from the last 2 ms, which must agree with the 2 ms before to 50 uV
+  let vcm_final = -1
+  let vcm_before = -1
+  let vcm_settle = -1
+  meas tran vcm_final avg v(vcm) from=18m to=20m
+  meas tran vcm_before avg v(vcm) from=16m to=18m
+  let vcm_error = abs(v(vcm) - vcm_final)
+  meas tran vcm_settle when vcm_error=1e-3 cross=last
+  let vcm_drift_uv = abs(vcm_final - vcm_before) * 1e6
+  if (vcm_final lt 0.1) or (vcm_before lt 0.1)
+    echo "Error: final vcm not measured"
+  end
+  if vcm_drift_uv gt 50
+    echo "Error: vcm still moving at the end of the run, $&vcm_drift_uv uV over 2 ms"
+  end
+  if (vcm_settle le 0) or (vcm_settle gt 16e-3)
+    echo "Error: vcm settling time not found inside the run"
+  end
+  let vcm_settle_ms = vcm_settle * 1e3
+  let vcm_final_v = vcm_final
+  print vcm_settle_ms vcm_final_v vcm_drift_uv
 
-set wr_singlescale
-set wr_vecnames
-wrdata startup_ramp.txt v(vdd) v(vcm) v(outp) v(outn)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata startup_ramp.txt v(vdd) v(vcm) v(outp) v(outn)
+else
+  echo "vcm settling not measured, because a start-up check failed"
+end
 .endc
 .end

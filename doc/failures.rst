@@ -250,3 +250,12 @@ Two poles of their own in the model
    gives the loop gain 6° of lead at 20 kHz (loop testbench). The model now
    steps the two real poles of 1 + s (1/(β ω_u) + R_out C_f) + s² R_out C_f / ω_u,
    which gives 1.40 dB in the gain record of the model.
+
+Start-up fault voided by the vcm record
+   The start-up testbench gained a 20 ms run after a 100 ns ramp for the
+   time vcm takes to settle. With the planted start-up fault at slow_cold
+   the start-up checks failed (12 of 24), but the long run then stopped
+   with a time step too small at 1.18 ms, which voided the run, so the
+   sign-off run of d3a284e reported the fault as not caught. The settling
+   run now runs only when every start-up check has passed. The fault at
+   slow_cold then gave 12 failed checks and no void.
