@@ -519,6 +519,16 @@ extracted core with the strings as schematic.
    vdd, vcm and both outputs after a 100 ns supply ramp at code 82, startup
    testbench at tt (solid) and slow_cold (dashed), run of 97639f2.
 
+.. figure:: datasheet_model_gain.png
+
+   Gain of the model less that of the transistors at every code and corner,
+   both from the 200 Ω source, model testbench.
+
+.. figure:: datasheet_model_noise.png
+
+   Input-referred noise density at code 82 of the model and of the
+   transistors (.noise) at every corner, model testbench.
+
 Layout
 ------
 
