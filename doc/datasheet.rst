@@ -97,7 +97,7 @@ simulated.
 Recommended operating conditions
 --------------------------------
 
-The amplifier was verified over the conditions below at the four sign-off
+The amplifier was simulated over the conditions below at the four sign-off
 corners and, for the input common mode, in the common-mode sweep of the
 records.
 
