@@ -1,4 +1,4 @@
-necora model against the transistors: gain at every code, noise at codes 0 and 82
+necora model against the transistors: gain at every code, noise and 20 kHz gain at codes 0 and 82
 .include ip/necora.spice
 
 vsup vdd 0 {vdd}
@@ -31,7 +31,7 @@ let pins = v(inp) - v(inn)
 let source = v(srcp) - v(srcn)
 wrdata model_amp_sweep.txt code output pins source
 
-* input-referred noise density at both ends of the gain range
+* input-referred noise density and the gain at 20 kHz at both ends of the gain range
 alter @vcode[dc] = 82
 noise v(outp, outn) vdiff dec 20 100 10k
 setplot noise1
@@ -39,6 +39,9 @@ wrdata model_amp_noise_c82.txt inoise_spectrum
 setplot noise2
 let noise_c82_uv = inoise_total * 1e6
 print noise_c82_uv
+ac lin 1 20k 20k
+let tone_c82_db = db((v(outp) - v(outn)) / v(diff))
+print tone_c82_db
 
 alter @vcode[dc] = 0
 noise v(outp, outn) vdiff dec 20 100 10k
@@ -47,5 +50,8 @@ wrdata model_amp_noise_c0.txt inoise_spectrum
 setplot noise4
 let noise_c0_uv = inoise_total * 1e6
 print noise_c0_uv
+ac lin 1 20k 20k
+let tone_c0_db = db((v(outp) - v(outn)) / v(diff))
+print tone_c0_db
 .endc
 .end

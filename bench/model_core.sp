@@ -11,7 +11,8 @@ rsrcp srccm srcp 100
 rsrcn srccm srcn 100
 
 * loop closed at dc only: the buses reach the op-amp inputs through 1 GH, and the test signal
-* comes in through 1 F, so the op-amp runs open loop at every frequency of interest
+* comes in through 1 F, so the op-amp runs open loop at every frequency of interest. These
+* bench elements serve only to characterise the core; the whole amplifier is run on its own.
 lfbp busp vin 1g
 lfbn busn vip 1g
 vsig sig 0 dc 0 ac 1

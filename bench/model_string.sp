@@ -8,7 +8,9 @@ vcode code 0 dc 0
 
 * The input end moves by +-1 mV around vcm. A bench amplifier of gain 1e6 drives the output
 * end and holds the bus at vcm, as the op-amp does, so the selected switch carries no signal
-* current and the off switches leak into a virtual ground, as in the amplifier.
+* current and the off switches leak into a virtual ground, as in the amplifier. It stands in
+* for the op-amp only in this deck, which takes the string's own ratios; the same bench then
+* runs the whole amplifier on transistors. No source resistance or load is needed at dc.
 vref vcm 0 {vcm_dc}
 vin in vcm dc 0
 eamp drive vcm bus vcm -1e6

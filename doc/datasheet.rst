@@ -636,14 +636,26 @@ core, open at dc through 1 GH with both strings as its load, gives A_0, GBW
 ``model/necora_tt.params`` is the file of the tt run, copied by ``make
 model-params``.
 
-The differential supply coupling exists only through mismatch. The nominal
-psrr testbench at tt reads about 176 dB, so ``psrr_db`` is not fitted. Its
-default is the worst sample of the psrr row, 57.3 dB at slow_hot sample 14 in
-the CI runs of 00dd83a and cb77d5e, and a top-level run can set it. The
-model's coupling is flat in frequency. Over the 16 tt seeds the transistors'
-rejection lies between 49.8 dB and 89.8 dB at 10 Hz and between 36.6 dB and
-53.5 dB at 10 MHz (supply-rejection plot), so a run that studies ripple far
-from 10 kHz should set ``psrr_db`` from that plot. The offset is zero by
+The differential supply coupling is set by asymmetry. On the schematic it
+comes only from mismatch, and the psrr testbench at tt without mismatch reads
+180.1 dB. On the extracted core the drawn core's own asymmetry gives 62.3 dB
+at tt without mismatch (both ``signoff sim`` runs of commit 63aac7b), and the
+16 tt seeds give 57.7 dB to 64.9 dB. ``psrr_db`` is therefore not fitted from
+a nominal run. Its default is the worst sample of the psrr row, 57.3 dB at
+slow_hot sample 14 in the CI runs of 00dd83a and cb77d5e, and a top-level run
+can set it. The model's coupling is flat in frequency above its 20 Hz supply
+average, below which it falls (7 dB less at 10 Hz). Over the 16 tt seeds the
+transistors' rejection at 10 kHz and above lies between 36.6 dB (10 MHz) and
+about 65 dB, and at 10 Hz between 49.8 dB and 89.8 dB (supply-rejection plot),
+so a run that studies ripple far from 10 kHz should set ``psrr_db`` from that
+plot.
+
+The supply reaches vcm through one pole of time constant τ_vcm. Against the
+core's own vdd-to-vcm response (model testbench, tt, CI run of cb77d5e) the
+model is within 0.1 dB up to 1 kHz, 5.4 dB too loud at 10 kHz (-43.4 dB
+against -48.8 dB) and 12 dB too quiet at 100 kHz, where the transistors' vcm
+ripple levels out near -51 dB.
+Supply ripple on vcm above 1 kHz is therefore not modelled. The offset is zero by
 default. The records give its spread (sigma 112 µV at code 82 at the input,
 see Untrimmed offset).
 

@@ -164,15 +164,19 @@ Review of the layout and model plans
        comparison is in the records.
    * - P3
      - The model's differential supply coupling would come from a run
-       without mismatch. The psrr bench at tt without samples reads
-       175.9 dB, against 64 dB to 68 dB over the 16 seeds, so such a model
-       is about 110 dB too quiet.
+       without mismatch. On the schematic the psrr bench at tt without
+       samples reads 180.1 dB, about 120 dB above the seeds, so such a model
+       is far too quiet. On the extracted core the same run reads 62.3 dB,
+       against 57.7 dB to 64.9 dB over the 16 tt seeds (``signoff sim`` of
+       63aac7b and the CI run of cb77d5e), so a nominal fit is still up to
+       5 dB optimistic.
      - medium
      - The common-mode path (vdd to vcm and to the output common mode) is
        taken from the nominal core run of the model bench. The differential
        path is the model parameter ``psrr_db``, whose default is the psrr
-       row's worst sample (57.3 dB, slow_hot sample 14, CI run of 00dd83a),
-       stated in the datasheet, and which a top-level run can set.
+       row's worst sample (57.3 dB, slow_hot sample 14, CI runs of 00dd83a
+       and cb77d5e), stated in the datasheet, and which a top-level run can
+       set.
      - the model's testbench (supply coupling against ``psrr_db``) and the
        datasheet's supply-rejection plot.
    * - P4
@@ -185,19 +189,20 @@ Review of the layout and model plans
      - The model's noise at code k is the op-amp density times
        1 + R_in/R_out plus both strings' thermal noise, and the model bench
        prints it beside the transistors' .noise at codes 0 and 82.
-     - the model's testbench (rms against density over a seeded record); the
-       model bench figures ``noise_c0_model_uv``, ``noise_c82_model_uv``
-       beside ``noise_c0_transistors_uv``, ``noise_c82_transistors_uv``;
-       the noise record in the records.
+     - row ``model_noise`` (model bench, 0.5 dB at codes 0 and 82); the
+       model's testbench (rms against density over a seeded record); the
+       noise record in the records.
    * - P5
      - A gain-law figure inside the model bench, which runs the whole
        amplifier at all 83 codes, would make the second base-segment fault
        rerun that bench at four corners, about 28 CPU-minutes more.
      - medium
      - The law figure comes from its own command bench ``model_law`` (the
-       string at the corner and Icarus, about 3 s a corner) with the row
+       string at the corner and Icarus, 4 s a corner) with the row
        ``model_law`` (0.5 dB), and the fault ``base_segment_length_model``
-       aims at it.
+       aims at it. The model bench as built takes 54 s a corner (CI run of
+       cb77d5e), well under the case's estimate, so aiming the fault there
+       would have cost about 3.6 minutes rather than 28.
      - the faults check of the sign-off run and the run times in the README.
 
 Review of the changes since the first landing
@@ -234,5 +239,82 @@ extracted core. No case fails a row.
        0.0058 dB; the steps differ by at most 0.0005 dB.
      - low
      - The stated bounds are corrected.
-     - the comparison in doc/failures.rst (steps bench).
+     - the comparison in the design failures (steps bench).
 
+
+Review of the model and the datasheet
+-------------------------------------
+
+The model, its testbenches and records, the model bench and the datasheet
+were reviewed by a reviewer who had no part in them, with runs of the model
+in Icarus and of single testbenches on the extracted core. No case fails a
+row of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4.1
+     - The model bench compared only the dc gain with the transistors. A
+       parameter file with half the gain-bandwidth and twice C_f, e_n and
+       τ_vcm gave the same gain_error_db to the last printed digit, and the
+       printed noise errors had no bound.
+     - high
+     - The bench also runs the model and the transistors at 20 kHz at codes
+       0 and 82 (row ``model_bandwidth``, 0.1 dB) and bounds the larger of
+       the two noise errors (row ``model_noise``, 0.5 dB).
+     - rows ``model_bandwidth`` and ``model_noise``; tests of
+       tools/model_bench.py.
+   * - R4.2
+     - The datasheet and case P3 gave the nominal psrr run as about 176 dB.
+       That holds on the schematic (180.1 dB), but the extracted core reads
+       62.3 dB without mismatch.
+     - medium
+     - Both texts give both netlists with their runs.
+     - the datasheet's model section; case P3.
+   * - R4.3
+     - A rail held below 1.14 V from power-up never armed the model's
+       supply check, so it gave no message and its supply average stayed at
+       0 V, which put 1.5 mV on the output at 1.1 V.
+     - medium
+     - The check and the average also start after a 2 ms grace time.
+     - the model's testbench (a rail held at 1.1 V gives one message and no
+       output step).
+   * - R4.4
+     - The noise record's comparison divided by the model's former two-pole
+       response, not its present one, and its test ran only at 1 Hz.
+     - medium
+     - It uses the model's response with the source in β, and its test
+       checks a one-pole case at its pole and the loop written out at 20 kHz.
+     - tests of model/noise_compare.py; the noise record (3.236 µVrms).
+   * - R4.5
+     - The one-pole path from vdd to vcm is 5.4 dB too loud at 10 kHz and
+       12 dB too quiet at 100 kHz.
+     - medium-low
+     - The datasheet states the range where it holds (to 1 kHz).
+     - the datasheet's model section.
+   * - R4.6
+     - The datasheet's characteristics table left out the status, so a
+       missed stretch row read like a met one, and a row without values
+       printed "not measured".
+     - low
+     - The table carries signoff's status, and a row without a value fails
+       the writer.
+     - tests of tools/results_table.py.
+   * - R4.7
+     - The model's testbench drove neither an unknown range pin nor a supply
+       that is not a number; removing the range-pin message left it passing.
+     - low
+     - Both cases are driven and their messages counted.
+     - the model's testbench.
+   * - R4.8
+     - The README's "Typical" was the worst value at tt and the datasheet's
+       the median over the tt seeds.
+     - low
+     - The README's column is named "Worst at tt".
+     - tools/results_table.py.

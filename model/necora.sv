@@ -28,6 +28,7 @@ module necora #(
   localparam real boltzmann = 1.380649e-23;
   localparam real vdd_min_v = 1.14;
   localparam real supply_average_hz = 20.0;
+  localparam real supply_grace_s = 2.0e-3;
   localparam integer flicker_poles = 10;
 
   // parameter file
@@ -236,11 +237,14 @@ module necora #(
       warned_input = 0;
     end
 
-    // The supply check and the supply average start once the rail has reached its minimum, so
-    // that a power-up ramp is not reported and leaves no differential step behind.
-    if (vdd_now >= vdd_min_v) begin
-      if (!supply_armed) supply_average = vdd_now;
+    // The supply check and the supply average start once the rail has reached its minimum, or
+    // after a grace time for a rail that never does, so that a power-up ramp is not reported and
+    // leaves no differential step behind.
+    if (!supply_armed && (vdd_now >= vdd_min_v || steps * dt >= supply_grace_s)) begin
+      supply_average = vdd_now;
       supply_armed = 1;
+    end
+    if (vdd_now >= vdd_min_v) begin
       warned_supply = 0;
     end else if (supply_armed && !warned_supply) begin
       warn($sformatf("vdd %.4f V is below %.2f V", vdd_now, vdd_min_v));
@@ -275,7 +279,7 @@ module necora #(
       pole_slow = a_slow * pole_slow + (1.0 - a_slow) * drive;
       pole_fast = a_fast * pole_fast + (1.0 - a_fast) * pole_slow;
     end
-    vod = pole_fast + (vdd_now - supply_average) * supply_coupling;
+    vod = pole_fast + (supply_armed ? (vdd_now - supply_average) * supply_coupling : 0.0);
 
     // output swing
     top = vdd_now - out_headroom_v;

@@ -116,12 +116,14 @@ module necora_tb;
 
   real vdd, inp, inn, outp, outn, vcm;
   real loaded_inp, loaded_inn, loaded_outp, loaded_outn, loaded_vcm;
+  real low_vdd, low_inp, low_inn, low_outp, low_outn, low_vcm;
   logic [82:0] sel;
+  logic [82:0] low_sel = 83'b1 << 82;
   logic wide_range;
 
   // stimulus
   real supply, ripple_v, ripple_hz, source_v, tone_v, tone_hz;
-  bit nan_input;
+  bit nan_input, nan_supply;
   integer not_numbers;
   event tick;
 
@@ -134,6 +136,19 @@ module necora_tb;
     .vdd(vdd), .inp(loaded_inp), .inn(loaded_inn), .outp(loaded_outp), .outn(loaded_outn),
     .vcm(loaded_vcm), .sel(sel), .wide_range(wide_range)
   );
+
+  // a rail that stays at 1.1 V from power-up
+  necora #(.noise_on(0), .time_step_s(1.0e-6)) low (
+    .vdd(low_vdd), .inp(low_inp), .inn(low_inn), .outp(low_outp), .outn(low_outn), .vcm(low_vcm),
+    .sel(low_sel), .wide_range(1'b0)
+  );
+
+  initial low_vdd = 1.1;
+
+  always @(low_vcm) begin
+    low_inp = low_vcm;
+    low_inn = low_vcm;
+  end
 
   function automatic bit bad(input real value);
     return value != value || value > 1.0e30 || value < -1.0e30;
@@ -151,6 +166,7 @@ module necora_tb;
       inp = vcm + source / 2.0;
       inn = vcm - source / 2.0;
       if (nan_input) inp = 0.0 / 0.0;
+      if (nan_supply) vdd = 0.0 / 0.0;
       loaded_inp = loaded_vcm + source / 2.0;
       loaded_inn = loaded_vcm - source / 2.0;
       if (bad(outp) || bad(outn) || bad(vcm) || bad(loaded_outp) || bad(loaded_outn) || bad(loaded_vcm))
@@ -370,6 +386,29 @@ module necora_tb;
     nan_input = 0;
     #(hold_ns);
     check(dut.warnings == count + 1, $sformatf("a NaN input gave %0d messages", dut.warnings - count));
+
+    // supply that is not a number, taken as 0 V, so it is also reported as below its minimum
+    count = dut.warnings;
+    nan_supply = 1;
+    #(hold_ns);
+    nan_supply = 0;
+    #(hold_ns);
+    check(dut.warnings == count + 2, $sformatf("a NaN supply gave %0d messages", dut.warnings - count));
+
+    // range pin unknown
+    code(82, 1'b0);
+    #(hold_ns);
+    count = dut.warnings;
+    wide_range = 1'bx;
+    #(hold_ns);
+    check(dut.warnings == count + 1, $sformatf("an unknown range pin gave %0d messages", dut.warnings - count));
+    wide_range = 1'b0;
+    #(hold_ns);
+
+    // rail below its minimum from power-up: one message and no differential step
+    check(low.warnings == 1, $sformatf("a rail held at 1.1 V gave %0d messages", low.warnings));
+    check(abs_of(low_outp - low_outn) < 1.0e-6,
+          $sformatf("a rail held at 1.1 V left %.4f mV at the output", (low_outp - low_outn) * 1e3));
 
     check(not_numbers == 0, $sformatf("%0d samples of an output were not a number", not_numbers));
     verdict("necora_tb");

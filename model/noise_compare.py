@@ -93,17 +93,18 @@ def read_params(path):
 
 
 def model_gain(params, code, wide, frequency, rsource=0.0):
-    """Magnitude of the model's own transfer function at code, source to output."""
+    """Magnitude of the model's own transfer function at code, source to output: the loop and
+    Cf share 1 / (1 + s (1 / (beta wu) + rf cf) + s^2 rf cf / wu), beta with the source in it."""
     ri = params[("ri_ohm", code)]
     rf = params[("rf_ohm", code)]
     ideal = rf / ri
     gain = ideal / (1.0 + (1.0 + ideal) / 10.0 ** (params[("a0_db", 0)] / 20.0))
     cf = params[("cf_wide_f", 0)] if wide else params[("cf_low_f", 0)]
-    feedback_hz = 1.0 / (2.0 * math.pi * rf * cf)
-    loop_hz = ri / (ri + rf) * params[("gbw_hz", 0)]
-    frequency = np.asarray(frequency, dtype=float)
+    unity = 2.0 * math.pi * params[("gbw_hz", 0)]
+    beta = (ri + rsource) / (ri + rsource + rf)
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
     gain *= ri / (ri + rsource)
-    return gain / np.sqrt((1.0 + (frequency / feedback_hz) ** 2) * (1.0 + (frequency / loop_hz) ** 2))
+    return gain / np.abs(1.0 + s * (1.0 / (beta * unity) + rf * cf) + s ** 2 * rf * cf / unity)
 
 
 def compare(record_path, spectrum_path, params_path, code, wide, rsource):

@@ -152,3 +152,21 @@ def test_parse_densities():
     for garbled in ("density 82 100\n", "noise 82 100 1e-8\n", "density 82 100 high\n"):
         with pytest.raises(mb.BenchError):
             mb.parse_densities(garbled)
+
+
+def test_parse_tones():
+    tones = mb.parse_tones("# tone_tb\ntone 0 20000.0 gain_db -1.043\ntone 82 20000.0 gain_db 38.515\n")
+    assert tones == {0: -1.043, 82: 38.515}
+    for garbled in ("tone 0 10000.0 gain_db -1.0\n", "tone 0 20000.0 gain -1.0\n", "tone zero 20000.0 gain_db 1\n"):
+        with pytest.raises(mb.BenchError):
+            mb.parse_tones(garbled)
+
+
+def test_largest_magnitude_in_both_orders():
+    assert mb.largest_magnitude([0.05, -0.3]) == pytest.approx(0.3)
+    assert mb.largest_magnitude([-0.3, 0.05]) == pytest.approx(0.3)
+    assert mb.largest_magnitude([0.3, -0.05]) == pytest.approx(0.3)
+    with pytest.raises(mb.BenchError):
+        mb.largest_magnitude([])
+    with pytest.raises(mb.BenchError):
+        mb.largest_magnitude([0.1, float("nan")])

@@ -63,6 +63,24 @@ def test_model_gain_of_code_82():
     assert 20 * math.log10(gain / loaded) == pytest.approx(20 * math.log10(1.01), abs=1e-3)
 
 
+def test_model_gain_at_20_khz():
+    params = {("ri_ohm", 82): 10e3, ("rf_ohm", 82): 990e3, ("a0_db", 0): 300.0, ("gbw_hz", 0): 4e6,
+              ("cf_low_f", 0): 1e-18, ("cf_wide_f", 0): 1e-18}
+    dc = noise_compare.model_gain(params, 82, False, [1e-3])[0]
+    at_pole = noise_compare.model_gain(params, 82, False, [40e3])[0]
+    assert 20 * math.log10(dc / at_pole) == pytest.approx(3.0103, abs=1e-3)
+
+    # with Cf, against the loop written out: -wu Zf / (s (Zi + Zf) + wu Zi)
+    params[("cf_low_f", 0)] = 1e-12
+    s = 2j * math.pi * 20e3
+    unity = 2 * math.pi * 4e6
+    zi = 10e3 + 100.0
+    zf = 990e3 / (1 + s * 990e3 * 1e-12)
+    expected = abs(unity * zf / (s * (zi + zf) + unity * zi))
+    got = noise_compare.model_gain(params, 82, False, [20e3], rsource=100.0)[0]
+    assert got == pytest.approx(expected, rel=1e-6)
+
+
 def test_compare_white_record(tmp_path):
     dt = 1e-6
     density = 2e-6

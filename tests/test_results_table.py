@@ -25,7 +25,7 @@ def write_run(tmp_path, values, table_rows):
 
 def cells_of(lines, name):
     start = lines.index(f"     - ``{name}``")
-    return [line[len("     - "):] if line.startswith("     - ") else "" for line in lines[start + 1:start + 7]]
+    return [line[len("     - "):] if line.startswith("     - ") else "" for line in lines[start + 1:start + 8]]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -36,18 +36,25 @@ def test_least_typical_greatest_in_either_order(tmp_path, order):
     run = write_run(tmp_path, values, [("noise text", "at most 4"), ("psrr text", "at least 40")])
     table = results_table.read_table(run / "spec" / "table.md")
     lines = results_table.characteristics(table, ROWS, results_table.all_values(run / "spec" / "values.csv"), "extracted")
-    assert cells_of(lines, "noise") == ["3.1", "3.2", "3.6", "at most 4", "u", "extracted"]
-    assert cells_of(lines, "psrr") == ["57", "60", "65", "at least 40", "u", "extracted"]
+    assert cells_of(lines, "noise") == ["3.1", "3.2", "3.6", "at most 4", "u", "extracted", "met"]
+    assert cells_of(lines, "psrr") == ["57", "60", "65", "at least 40", "u", "extracted", "met"]
 
 
-def test_model_row_unmeasured_and_row_without_typical(tmp_path):
-    values = [("window", "slow_cold sample 1", -4.0), ("window", "slow_cold sample 2", 2.0)]
+def test_model_row_source_and_row_without_typical(tmp_path):
+    values = [("model_gain", "slow_hot", 0.001), ("window", "slow_cold sample 1", -4.0),
+              ("window", "slow_cold sample 2", 2.0)]
     run = write_run(tmp_path, values, [("model text", "at most 0.1"), ("window text", "at least -15, at most 15")])
     table = results_table.read_table(run / "spec" / "table.md")
     lines = results_table.characteristics(table, ROWS, results_table.all_values(run / "spec" / "values.csv"), "extracted")
-    assert cells_of(lines, "model_gain") == ["", "not measured", "", "at most 0.1", "u",
-                                            "model against the extracted core, schematic strings"]
+    assert cells_of(lines, "model_gain")[3:6] == ["at most 0.1", "u", "model against the extracted core, schematic strings"]
     assert cells_of(lines, "window")[:3] == ["-4", "n/a", "2"]
+
+
+def test_row_without_a_value_fails(tmp_path):
+    run = write_run(tmp_path, [("noise", "tt", 3.2)], [("noise text", "at most 4"), ("model text", "at most 0.1")])
+    table = results_table.read_table(run / "spec" / "table.md")
+    with pytest.raises(TableError):
+        results_table.characteristics(table, ROWS, results_table.all_values(run / "spec" / "values.csv"), "x")
 
 
 def test_several_typical_values_of_a_plain_row_fail(tmp_path):

@@ -20,6 +20,7 @@ BOLTZMANN = 1.380649e-23
 NOISE_BAND = (100.0, 10e3)
 SOURCE_OHM = 100.0
 ONE_POLE_HZ = 100e3
+TONE_HZ = 20e3
 DEFAULTS = ROOT / "model" / "necora_tt.params"
 
 
@@ -224,6 +225,28 @@ def parse_densities(text):
     return {code: np.array(points) for code, points in densities.items()}
 
 
+def parse_tones(text):
+    """Lines `tone K F gain_db G` of the model's 20 kHz gains; lines starting with # are comments."""
+    tones = {}
+    for line in text.split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            if len(words) != 5 or words[0] != "tone" or words[3] != "gain_db" or float(words[2]) != TONE_HZ:
+                raise ValueError
+            tones[int(words[1])] = float(words[4])
+        except ValueError as error:
+            raise BenchError(f"tone_tb: unparsed line {line!r}") from error
+    return tones
+
+
+def largest_magnitude(values):
+    if not values or not all(math.isfinite(value) for value in values):
+        raise BenchError("no figures to compare")
+    return max(abs(value) for value in values)
+
+
 def band_rms(frequency, density, band=NOISE_BAND):
     """rms of a density over the band, trapezoids in frequency on the points inside it."""
     inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
@@ -310,6 +333,7 @@ def bench_gain(folder):
     model_source = parse_gains(icarus(folder, "gain_tb", params_file, SOURCE_OHM))
     model_pins = parse_gains(icarus(folder, "gain_tb", params_file, 0.0))
     model_noise = parse_densities(icarus(folder, "density_tb", params_file, SOURCE_OHM))
+    model_tones = parse_tones(icarus(folder, "tone_tb", params_file, SOURCE_OHM))
     transistors_source, transistors_pins, log = transistor_gains(folder)
     error, code = worst_error(model_source, transistors_source)
     error_pins, code_pins = worst_error(model_pins, transistors_pins)
@@ -324,6 +348,7 @@ def bench_gain(folder):
     print(f"gain_error_pins_code = {code_pins}")
     for name in ("a0_db", "gbw_hz", "en_white_v", "en_corner_hz", "vcm_ratio", "vcm_tau_s", "cf_low_f", "cf_wide_f"):
         print(f"{name} = {params[(name, 0)]:.6g}")
+    noise_errors, tone_errors = [], []
     for code in (82, 0):
         spectrum = read_table(folder / f"model_amp_noise_c{code}.txt", ["frequency", "inoise_spectrum"])
         if code not in model_noise or not np.allclose(model_noise[code][:, 0], spectrum["frequency"], rtol=1e-6):
@@ -335,9 +360,19 @@ def bench_gain(folder):
         rows += [f"{f:.6g} {t:.6e} {m:.6e}" for f, t, m in
                  zip(spectrum["frequency"], spectrum["inoise_spectrum"], model_noise[code][:, 1])]
         (folder / name).write_text("\n".join(rows) + "\n")
+        noise_errors.append(20 * math.log10(model / transistors))
         print(f"noise_c{code}_transistors_uv = {printed(log, f'noise_c{code}_uv'):.4f}")
         print(f"noise_c{code}_model_uv = {1e6 * model:.4f}")
-        print(f"noise_c{code}_error_db = {20 * math.log10(model / transistors):.3f}")
+        print(f"noise_c{code}_error_db = {noise_errors[-1]:.3f}")
+
+        if code not in model_tones:
+            raise BenchError(f"code {code}: the model printed no 20 kHz gain")
+        tone = printed(log, f"tone_c{code}_db")
+        tone_errors.append(model_tones[code] - tone)
+        print(f"tone_c{code}_transistors_db = {tone:.4f}")
+        print(f"tone_c{code}_model_db = {model_tones[code]:.4f}")
+    print(f"noise_error_db = {largest_magnitude(noise_errors):.3f}")
+    print(f"bandwidth_error_db = {largest_magnitude(tone_errors):.4f}")
 
 
 def bench_law(folder):

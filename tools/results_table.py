@@ -72,7 +72,7 @@ def source_of(spec, netlist):
 
 def render(table, rows, typical, netlist):
     out = [
-        "| Row | Limit | Typical | Worst | Where | Unit | Netlist | Status in signoff's words |",
+        "| Row | Limit | Worst at tt | Worst | Where | Unit | Netlist | Status in signoff's words |",
         "|---|---|---|---|---|---|---|---|",
     ]
     for line in table:
@@ -133,21 +133,22 @@ def characteristics(table, rows, values, netlist):
         "     - Limit",
         "     - Unit",
         "     - Netlist",
+        "     - Status",
     ]
     for line in table:
         spec = rows.get(line["Row"])
         if spec is None:
             raise TableError(f"no row of the configuration has the text {line['Row']!r}")
         points = values.get(spec["name"], [])
-        if points:
-            numbers = [value for _, value in points]
-            typical = typical_of(spec, points)
-            cells = [f"{min(numbers):.4g}", "n/a" if typical is None else f"{typical:.4g}", f"{max(numbers):.4g}"]
-        else:
-            cells = ["", "not measured", ""]
+        if not points:
+            raise TableError(f"row {spec['name']}: no value in the run")
+        numbers = [value for _, value in points]
+        typical = typical_of(spec, points)
+        cells = [f"{min(numbers):.4g}", "n/a" if typical is None else f"{typical:.4g}", f"{max(numbers):.4g}"]
         source = source_of(spec, netlist)
+        status = line["Status"].replace(" on the schematic", "")
         out.append(f"   * - {line['Row']}")
-        for cell in [f"``{spec['name']}``"] + cells + [line["Limit"], line["Unit"], source]:
+        for cell in [f"``{spec['name']}``"] + cells + [line["Limit"], line["Unit"], source, status]:
             out.append(f"     - {cell}" if cell else "     -")
     return out
 

@@ -57,7 +57,7 @@ The tables are written by `tools/results_table.py` from the `spec/table.md` and
 bench simulates the core extracted from its layout (Magic, capacitance only,
 fingers of each schematic device joined by `tools/merge_fingers.py`) with the strings as
 schematic, so signoff's status reads "on the schematic" for the strings' sake.
-Typical is the worst value at tt over its mismatch samples. The rows model_gain
+"Worst at tt" is the worst value at tt over its mismatch samples. The rows model_gain
 and model_law compare the model in Icarus with the transistors and with the
 gain law.
 
@@ -140,8 +140,8 @@ layout fault leaves only labelled nets reachable.
 | `make check` | the test command: generated includes up to date, pytest, the model's testbenches, both sign-off runs side by side, then the pending list |
 | `make model-test` | the model's own testbenches in Icarus (part of `make check`) |
 | `make model-params` | renews model/necora_tt.params from the model bench at tt |
-| `make crossings`, `make thd-mismatch`, `make cm-sweep`, `make cm-step`, `make offset-record` | longer records outside CI, kept in doc/records.rst |
-| `make model-gain-record`, `make model-noise-record`, `make model-bad-inputs` | records of the model, against the transistors where they apply, kept in doc/records.rst |
+| `make crossings`, `make thd-mismatch`, `make cm-sweep`, `make cm-step`, `make offset-record` | longer records outside CI, kept in the records |
+| `make model-gain-record`, `make model-noise-record`, `make model-bad-inputs` | records of the model, against the transistors where they apply, kept in the records |
 | `make datasheet-table RUN=... LABEL=...`, `make datasheet-plots RUN=... LABEL=...` | the datasheet's characteristics and plots from a sign-off run folder (the plots need matplotlib) |
 | `signoff sim signoff/necora.toml BENCH --corner CORNER` | one bench at one corner while designing |
 
@@ -167,7 +167,7 @@ output common mode at vcm and its differential dc within ±2 mV. At 40 dB that
 dc appears as up to 0.2 V of differential output, which still leaves the
 rated swing. The common-mode range of the pin row holds the gain error within
 0.1 dB and THD within -74 dB at tt and fast_hot (the input common-mode sweep
-in doc/records.rst, on the extracted core).
+of the records, on the extracted core).
 
 ## Files
 
@@ -196,7 +196,7 @@ in doc/records.rst, on the extracted core).
 | startup | supply ramps of 100 ns, 10 µs and 1 ms, dips to 0.5 V and to 0 V, and a start from the reference's zero-current state, at codes 0 and 82; bias up within 200 µs, outputs settled within 3 ms; a 20 ms record after a 100 ns ramp for the time vcm takes to settle within 1 mV | ramps_failed, vcm_settle_ms |
 | power | idle supply current after start-up | power_uw |
 | headroom | operating point held through a transient; vdsat from bench-level copies of the stack devices at their own terminal voltages | stack_margin_min_v, v1_offset_mv |
-| model | command: the string (dc sweep of the code, feedback capacitance at 1 MHz) and the core open loop with both strings as load (gain, gain-bandwidth, noise density, supply to vcm) give the parameter file; the model in Icarus and the whole amplifier's dc sweep give every code's gain from the 200 Ω source; .noise at codes 0 and 82 | gain_error_db, noise_c0_error_db, noise_c82_error_db |
+| model | command: the string (dc sweep of the code, feedback capacitance at 1 MHz) and the core open loop with both strings as load (gain, gain-bandwidth, noise density, supply to vcm) give the parameter file; the model in Icarus and the whole amplifier's dc sweep give every code's gain from the 200 Ω source; .noise and the gain at 20 kHz at codes 0 and 82 | gain_error_db, bandwidth_error_db, noise_error_db |
 | model_law | command: the string at the corner and the model in Icarus, gain at every code against -1 + 0.5 k dB | law_error_db |
 | core_loop | the core alone with kit-rppd feedback at code 0, copies of Cf_ln, Cf_w and the bus capacitor, 2 pF loads (`signoff/necora_core.toml`) | pm_deg, gm_db |
 
