@@ -29,7 +29,8 @@ let code = v(code)
 let output = v(outp) - v(outn)
 let pins = v(inp) - v(inn)
 let source = v(srcp) - v(srcn)
-wrdata model_amp_sweep.txt code output pins source
+wrdata model_amp_source.txt code output source
+wrdata model_amp_pins.txt code output pins
 
 * input-referred noise density and the gain at 20 kHz at both ends of the gain range
 alter @vcode[dc] = 82

@@ -15,8 +15,14 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "model"))
+from function_post import nominal_gain_db as law_db  # noqa: E402
+from harmonics import RecordError  # noqa: E402
+from noise_compare import read_params as read_model_params  # noqa: E402
+from steps_post import read_gains  # noqa: E402
+
 CODES = 83
-BOLTZMANN = 1.380649e-23
 NOISE_BAND = (100.0, 10e3)
 SOURCE_OHM = 100.0
 ONE_POLE_HZ = 100e3
@@ -128,26 +134,13 @@ def worst_error(first, second):
     return float(error[code]), code
 
 
-def law_db(code):
-    return -1.0 + 0.5 * code
-
-
 # parameter files
 
 def read_params(path):
-    params = {}
-    for number, line in enumerate(Path(path).read_text().split("\n"), 1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        words = line.split()
-        try:
-            name, index, value = words[0], int(words[1]), float(words[2])
-        except (IndexError, ValueError) as error:
-            raise BenchError(f"{path}:{number}: unparsed line") from error
-        if len(words) != 3:
-            raise BenchError(f"{path}:{number}: unparsed line")
-        params[(name, index)] = value
-    return params
+    try:
+        return read_model_params(path)
+    except ValueError as error:
+        raise BenchError(str(error)) from error
 
 
 def write_params(path, params, note):
@@ -194,11 +187,13 @@ def failed(log):
 
 
 def icarus(folder, testbench, params_file, rsource):
-    """Compiles the model with one of its testbenches in model/ and returns what the run printed."""
+    """Runs the model with one of its testbenches in model/, compiled once a run folder, and
+    returns what the run printed."""
     model = ROOT / "model"
     binary = folder / f"{testbench}.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", testbench, "-o", str(binary), str(model / "necora.sv"),
-                    str(model / f"{testbench}.sv")], check=True, capture_output=True, text=True)
+    if not binary.exists():
+        subprocess.run(["iverilog", "-g2012", "-s", testbench, "-o", str(binary), str(model / "necora.sv"),
+                        str(model / f"{testbench}.sv")], check=True, capture_output=True, text=True)
     run = subprocess.run(["vvp", "-n", str(binary), f"+params={params_file}", f"+rsource={rsource:g}",
                           f"+vdd={float(os.environ['SIGNOFF_VDD']):g}"],
                          cwd=folder, capture_output=True, text=True)
@@ -300,6 +295,7 @@ def core_params(folder):
     white, corner = noise_fit(noise["frequency"], noise["inoise_spectrum"])
     supply = read_table(folder / "model_core_supply.txt", ["frequency", "vcm_re", "vcm_im", "outcm_re"])
     ratio = supply["vcm_re"][0]
+    print(f"outcm_ratio = {supply['outcm_re'][0]:.6g}")
     pole = crossing(supply["frequency"], np.hypot(supply["vcm_re"], supply["vcm_im"]), abs(ratio) / math.sqrt(2))
     return vcm, {
         ("a0_db", 0): 20 * math.log10(magnitude[0]),
@@ -315,12 +311,9 @@ def core_params(folder):
 
 
 def transistor_gains(folder):
+    """Gains in dB from the source and from the pins, read as the steps bench reads its sweep."""
     log = ngspice(folder, "bench/model_amp.sp", "model_amp")
-    sweep = read_table(folder / "model_amp_sweep.txt", ["code", "output", "pins", "source"])
-    output = slopes(sweep["code"], sweep["output"], 1.0)
-    from_source = output / slopes(sweep["code"], sweep["source"], 1.0)
-    from_pins = output / slopes(sweep["code"], sweep["pins"], 1.0)
-    return 20 * np.log10(np.abs(from_source)), 20 * np.log10(np.abs(from_pins)), log
+    return read_gains(folder / "model_amp_source.txt"), read_gains(folder / "model_amp_pins.txt"), log
 
 
 def bench_gain(folder):
@@ -398,7 +391,7 @@ def main(argv):
     spiceinit(folder)
     try:
         (bench_gain if argv[0] == "gain" else bench_law)(folder)
-    except (BenchError, subprocess.CalledProcessError, KeyError) as error:
+    except (BenchError, RecordError, subprocess.CalledProcessError, KeyError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
     return 0
