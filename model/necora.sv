@@ -196,7 +196,7 @@ module necora #(
       // Cf lifts the feedback factor where it shunts rf, so the loop and Cf share one
       // response, 1 / (1 + s (1 / (beta wu) + rf cf) + s^2 rf cf / wu), whose two real poles
       // are stepped one after the other. Two poles of their own (1 / (rf cf) and beta wu)
-      // read 0.35 dB less droop at code 82 and 20 kHz than the transistors.
+      // read 0.32 dB less droop at code 82 and 20 kHz than the transistors (1.03 dB against 1.34 dB).
       cf = (wide_range === 1'b1) ? cf_wide_f : cf_low_f;
       beta = (ri_code + rsource) / (ri_code + rsource + rf_code);
       linear = 1.0 / (beta * 2.0 * pi * gbw_hz) + rf_code * cf;
