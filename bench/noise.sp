@@ -21,6 +21,14 @@ xloadp outp 0 cap_cmim w=36.5u l=36.5u
 xloadn outn 0 cap_cmim w=36.5u l=36.5u
 
 .control
+* closed-loop droop at 10 kHz against 1 kHz, from the same source and loads
+ac dec 10 1k 10k
+let gain_db = db(v(outp) - v(outn))
+meas ac gain_1k_db find gain_db at=1k
+meas ac gain_10k_db find gain_db at=10k
+let droop_10k_db = gain_1k_db - gain_10k_db
+print droop_10k_db
+
 noise v(outp,outn) vdiff dec 20 100 10k
 setplot noise2
 let vn_in_uv = inoise_total * 1e6
