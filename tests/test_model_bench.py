@@ -170,3 +170,20 @@ def test_largest_magnitude_in_both_orders():
         mb.largest_magnitude([])
     with pytest.raises(mb.BenchError):
         mb.largest_magnitude([0.1, float("nan")])
+
+
+def test_finite_gain_error_known_answers():
+    # the model falls twice as far below the string's ratio as the transistors do
+    assert mb.finite_gain_error(40.0, 39.98, 39.99) == pytest.approx(100.0)
+    assert mb.finite_gain_error(40.0, 39.99, 39.98) == pytest.approx(-50.0)
+    # a model without the op-amp's gain stays on the ratio
+    assert mb.finite_gain_error(40.0, 40.0, 39.985) == pytest.approx(-100.0)
+
+
+def test_finite_gain_error_needs_a_fall_on_the_transistors():
+    with pytest.raises(mb.BenchError):
+        mb.finite_gain_error(40.0, 39.99, 40.0)
+    with pytest.raises(mb.BenchError):
+        mb.finite_gain_error(40.0, 39.99, 40.01)
+    with pytest.raises(mb.BenchError):
+        mb.finite_gain_error(40.0, float("nan"), 39.99)

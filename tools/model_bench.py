@@ -3,7 +3,7 @@
 
 `model_bench.py gain` takes the model's parameters from the string and the core at the corner that
 signoff sets, runs the model in Icarus at every code and the whole amplifier on transistors at
-every code, and prints model.gain_error_db. `model_bench.py law` takes only the string at the
+every code, and prints model.gain_error_db. `model_bench.py law` takes the same parameters at the
 corner and prints the model's largest error against the -1 + 0.5 k dB law."""
 
 import math
@@ -27,7 +27,6 @@ NOISE_BAND = (100.0, 10e3)
 SOURCE_OHM = 100.0
 ONE_POLE_HZ = 100e3
 TONE_HZ = 20e3
-DEFAULTS = ROOT / "model" / "necora_tt.params"
 
 
 class BenchError(Exception):
@@ -123,6 +122,17 @@ def noise_fit(frequency, density, band=NOISE_BAND):
     if white <= 0 or flicker < 0:
         raise BenchError("noise fit gives a negative part")
     return math.sqrt(white), flicker / white
+
+
+def finite_gain_error(ideal_db, model_db, transistors_db):
+    """How far the model falls below the string's own ratio, against how far the transistors do,
+    in percent. At dc this fall is the op-amp's finite-gain term alone."""
+    values = (ideal_db, model_db, transistors_db)
+    if not all(math.isfinite(value) for value in values):
+        raise BenchError("finite-gain term: a gain is not finite")
+    if ideal_db - transistors_db <= 0:
+        raise BenchError("the transistors' gain does not fall below the string's ratio")
+    return 100 * ((ideal_db - model_db) / (ideal_db - transistors_db) - 1)
 
 
 def worst_error(first, second):
@@ -316,12 +326,17 @@ def transistor_gains(folder):
     return read_gains(folder / "model_amp_source.txt"), read_gains(folder / "model_amp_pins.txt"), log
 
 
-def bench_gain(folder):
+def corner_params(folder):
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     vcm, params = core_params(folder)
     params.update(string_params(folder, vcm))
     params_file = folder / "necora.params"
     write_params(params_file, params, f"from the core and string runs at {corner}")
+    return params, params_file
+
+
+def bench_gain(folder):
+    params, params_file = corner_params(folder)
 
     model_source = parse_gains(icarus(folder, "gain_tb", params_file, SOURCE_OHM))
     model_pins = parse_gains(icarus(folder, "gain_tb", params_file, 0.0))
@@ -330,6 +345,8 @@ def bench_gain(folder):
     transistors_source, transistors_pins, log = transistor_gains(folder)
     error, code = worst_error(model_source, transistors_source)
     error_pins, code_pins = worst_error(model_pins, transistors_pins)
+    ideal_db = 20 * math.log10(params[("rf_ohm", CODES - 1)] / params[("ri_ohm", CODES - 1)])
+    finite_gain = finite_gain_error(ideal_db, model_pins[-1], transistors_pins[-1])
 
     table = ["code transistors_db model_db"]
     table += [f"{k} {transistors_source[k]:.6f} {model_source[k]:.6f}" for k in range(CODES)]
@@ -339,6 +356,8 @@ def bench_gain(folder):
     print(f"gain_error_code = {code}")
     print(f"gain_error_pins_db = {error_pins:.5f}")
     print(f"gain_error_pins_code = {code_pins}")
+    print(f"ideal_c82_db = {ideal_db:.6f}")
+    print(f"finite_gain_error_pct = {finite_gain:.2f}")
     for name in ("a0_db", "gbw_hz", "en_white_v", "en_corner_hz", "vcm_ratio", "vcm_tau_s", "cf_low_f", "cf_wide_f"):
         print(f"{name} = {params[(name, 0)]:.6g}")
     noise_errors, tone_errors = [], []
@@ -369,14 +388,7 @@ def bench_gain(folder):
 
 
 def bench_law(folder):
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    params = read_params(DEFAULTS)
-    params[("temp_c", 0)] = float(os.environ["SIGNOFF_TEMP"])
-    vcm = params[("vcm_ratio", 0)] * float(os.environ["SIGNOFF_VDD"]) + params[("vcm_offset_v", 0)]
-    params.update(string_params(folder, vcm))
-    params_file = folder / "necora.params"
-    write_params(params_file, params, f"from the string run at {corner}, the rest from {DEFAULTS.name}")
-
+    _, params_file = corner_params(folder)
     gains = parse_gains(icarus(folder, "gain_tb", params_file, 0.0))
     error, code = worst_error(gains, [law_db(k) for k in range(CODES)])
     print(f"law_error_db = {error:.5f}")
