@@ -1,5 +1,4 @@
 necora stage-1 headroom at the operating point
-.include ip/necora_core.spice
 .include ip/necora.spice
 .param code=82 wide=0
 
@@ -16,33 +15,15 @@ rsrcn srccm inn 100
 xloadp outp 0 cap_cmim w=36.5u l=36.5u
 xloadn outn 0 cap_cmim w=36.5u l=36.5u
 
-* replicas of the stack devices for vdsat
-* Device probes do not survive extraction, so each stack device is copied at bench level with
-* its own terminal voltages and only the copy is probed. The copies draw no current from the core.
-* The nets carry the extracted core's names (xota_sp). A name that the netlist lacks would be
-* made anew by these sources and read 0 V, so the control block checks the stack's order and
-* that both tail gates sit between the rails first.
-eptail_d ptail_d 0 xdut.xcore.xota_sp 0 1
-eptail_g ptail_g 0 xdut.xcore.ibp_ota 0 1
-eptail_s ptail_s 0 vdd 0 1
-xrptail ptail_d ptail_g ptail_s ptail_s sg13_lv_pmos w=288u l=24u ng=72
-epp1_d pp1_d 0 xdut.xcore.xota_v1n 0 1
-epp1_g pp1_g 0 xdut.vgn 0 1
-epp1_s pp1_s 0 xdut.xcore.xota_sp 0 1
-xrpp1 pp1_d pp1_g pp1_s pp1_s sg13_lv_pmos w=112u l=2.3u ng=8
-epp2_d pp2_d 0 xdut.xcore.xota_v1p 0 1
-epp2_g pp2_g 0 xdut.vgp 0 1
-xrpp2 pp2_d pp2_g pp1_s pp1_s sg13_lv_pmos w=112u l=2.3u ng=8
-enp1_d np1_d 0 xdut.xcore.xota_v1n 0 1
-enp1_s np1_s 0 xdut.xcore.xota_sn 0 1
-xrnp1 np1_d pp1_g np1_s 0 sg13_lv_nmos w=112u l=2.3u ng=8
-xrnp2 pp2_d pp2_g np1_s 0 sg13_lv_nmos w=112u l=2.3u ng=8
-entail_g ntail_g 0 xdut.s1cm 0 1
-xrntail np1_s ntail_g 0 0 sg13_lv_nmos w=48u l=8u ng=12
+* copies of the stack devices for vdsat
+* Device probes do not survive extraction, so tools/stack_copies.py finds each stack device by
+* its connections in the simulated netlist and copies it at bench level, on buffered copies of
+* its terminal voltages (nodes stack_sp, stack_v1n and so on). Only the copies are probed.
+.include stack_copies.inc
 
 .option method=gear reltol=1e-4
-.save v(vdd) v(vcm) v(xdut.xcore.vwin) v(xdut.xcore.xota_v1p) v(xdut.xcore.xota_v1n)
-.save v(xdut.xcore.xota_sp) v(xdut.xcore.xota_sn) v(xdut.s1cm) v(xdut.xcore.ibp_ota)
+.save v(vdd) v(vcm) v(xdut.xcore.vwin) v(stack_vdd) v(stack_v1p) v(stack_v1n)
+.save v(stack_sp) v(stack_sn) v(stack_ptail_g) v(stack_ntail_g)
 .save @n.xrptail.nsg13_lv_pmos[vdss] @n.xrpp1.nsg13_lv_pmos[vdss] @n.xrpp2.nsg13_lv_pmos[vdss]
 .save @n.xrnp1.nsg13_lv_nmos[vdss] @n.xrnp2.nsg13_lv_nmos[vdss] @n.xrntail.nsg13_lv_nmos[vdss]
 
@@ -52,14 +33,16 @@ xrntail np1_s ntail_g 0 0 sg13_lv_nmos w=48u l=8u ng=12
 * there. The pair margins are the distances of V1 to the edges of its window.
 tran 1u 200u
 let last = length(time) - 1
-let sp = v(xdut.xcore.xota_sp)[last]
-let sn = v(xdut.xcore.xota_sn)[last]
-let v1p = v(xdut.xcore.xota_v1p)[last]
-let v1n = v(xdut.xcore.xota_v1n)[last]
+let sp = v(stack_sp)[last]
+let sn = v(stack_sn)[last]
+let v1p = v(stack_v1p)[last]
+let v1n = v(stack_v1n)[last]
+* vwin is probed by name, and a name that the netlist lacks would be made anew at 0 V
 let order = (sp gt v(vcm)[last]) * (sn lt v(vcm)[last]) * (v1p gt sn) * (v1p lt sp) * (v1n gt sn) * (v1n lt sp)
-let order = order * (v(xdut.s1cm)[last] gt 0.1) * (v(xdut.xcore.ibp_ota)[last] lt v(vdd)[last] - 0.1)
+let order = order * (v(stack_ntail_g)[last] gt 0.1) * (v(stack_ptail_g)[last] lt v(vdd)[last] - 0.1)
+let order = order * (v(xdut.xcore.vwin)[last] gt 0.1) * (abs(v(stack_vdd)[last] - v(vdd)[last]) lt 1m)
 if order = 0
-  echo "Error: the stack nodes of the core were not found or are out of order"
+  echo "Error: the stack nodes of the core are out of order"
 end
 let margin_ptail = v(vdd)[last] - sp - abs(@n.xrptail.nsg13_lv_pmos[vdss][last])
 let margin_pp1 = sp - v1n - abs(@n.xrpp1.nsg13_lv_pmos[vdss][last])

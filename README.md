@@ -197,9 +197,9 @@ of the records, on the extracted core).
 | loop | Tian's injection at the outputs (differential and common mode) and in the stage-1 common-mode loop, codes 0, 20, 41 and 82 in the wide range, code 82 in the low range, both wrong combinations | pm_deg, cm_pm_deg, gm_db, pm_wrong_low_deg, pm_wrong_high_deg |
 | startup | supply ramps of 100 ns, 10 µs and 1 ms, dips to 0.5 V and to 0 V, and a start from the reference's zero-current state, at codes 0 and 82; bias up within 200 µs, outputs settled within 3 ms; a 20 ms record after a 100 ns ramp for the time vcm takes to settle within 1 mV | ramps_failed, vcm_settle_ms |
 | power | idle supply current after start-up | power_uw |
-| headroom | operating point held through a transient; vdsat from bench-level copies of the stack devices at their own terminal voltages | stack_margin_min_v, v1_offset_mv |
-| model | command: the string (dc sweep of the code, feedback capacitance at 1 MHz) and the core open loop with both strings as load (gain, gain-bandwidth, noise density, supply to vcm) give the parameter file; the model in Icarus and the whole amplifier's dc sweep give every code's gain from the 200 Ω source; .noise and the gain at 20 kHz at codes 0 and 82 | gain_error_db, bandwidth_error_db, noise_error_db |
-| model_law | command: the string at the corner and the model in Icarus, gain at every code against -1 + 0.5 k dB | law_error_db |
+| headroom | command: `tools/stack_copies.py` finds the stage-1 stack by its connections in the simulated netlist and copies it at bench level; operating point held through a transient, vdsat from the copies at the devices' own terminal voltages | stack_margin_min_v, v1_offset_mv |
+| model | command: the string (dc sweep of the code, feedback capacitance at 1 MHz) and the core open loop with both strings as load (gain, gain-bandwidth, noise density, supply to vcm) give the parameter file; the model in Icarus and the whole amplifier's dc sweep give every code's gain from the 200 Ω source and from the pins; .noise and the gain at 20 kHz at codes 0 and 82 | gain_error_db, finite_gain_error_pct, bandwidth_error_db, noise_error_db |
+| model_law | command: the parameter file from the string and the core at the corner, as in the model bench, and the model in Icarus, gain at every code against -1 + 0.5 k dB | law_error_db |
 | core_loop | the core alone with kit-rppd feedback at code 0, copies of Cf_ln, Cf_w and the bus capacitor, 2 pF loads (`signoff/necora_core.toml`) | pm_deg, gm_db |
 
 Run time of each bench in the run named in the results, with signoff running up to
