@@ -677,7 +677,8 @@ core, open at dc through 1 GH with both strings as its load, gives A_0, GBW
 (read at 100 kHz, where the loop has one pole), the noise density fitted from
 100 Hz to 10 kHz, and the supply's path to vcm and to the output common mode.
 ``model/necora_tt.params`` is the file of the tt run, copied by ``make
-model-params``.
+model-params``. The gain-law testbench (row ``model_law``) derives its own file
+in the same way at each corner and reads nothing from the tt file.
 
 The differential supply coupling is set by asymmetry. On the schematic it
 comes only from mismatch, and the psrr testbench at tt without mismatch reads
@@ -721,4 +722,14 @@ noise. The model's noise in that comparison is its density law; the noise it
 generates is held to that law by its own testbench. The records keep the model
 against the transistors for the bad inputs, the gain from 20 Hz to 20 kHz and
 a 1 s noise record at code 82.
+
+Both sides of ``model_gain`` run the same string netlist, so the row sees only
+the op-amp's finite-gain term, 0.015 dB at code 82, and a model without A_0
+would pass it and ``model_bandwidth`` alike. The row ``model_loop_gain`` holds
+that term at code 82 and dc, from the pins: the model's fall below the
+string's own ratio must lie within 25 % of the transistors' fall. In
+``signoff sim`` runs of the model testbench on the extracted core of commit
+1ef1862 it read 3.8 % to 6.5 % over the four corners (5.4 % at tt), and -100 %
+at slow_cold with the A_0 term removed from the model (planted fault
+``model_no_a0``).
 
