@@ -6,16 +6,16 @@ xbp ibp ibp vdd vdd sg13_lv_pmos w=24u l=24u ng=6            $ 1 uA, the tail's 
 
 * stage 1, complementary pair on one current
 xptail sp ibp vdd vdd sg13_lv_pmos w=288u l=24u ng=72        $ 12 uA, 24 um long, 3.1 Mohm at 10 kHz at tt
-xpp1 v1n vip sp sp sg13_lv_pmos w=112u l=2.3u ng=8           $ fixed by the vcm replica
-xpp2 v1p vin sp sp sg13_lv_pmos w=112u l=2.3u ng=8
-xnp1 v1n vip sn vss sg13_lv_nmos w=112u l=2.3u ng=8          $ fixed by the vcm replica
-xnp2 v1p vin sn vss sg13_lv_nmos w=112u l=2.3u ng=8
+xpp1 v1n vip sp sp sg13_lv_pmos w=224u l=4.6u ng=8           $ 1030 um2, flicker; fixed by the vcm replica
+xpp2 v1p vin sp sp sg13_lv_pmos w=224u l=4.6u ng=8
+xnp1 v1n vip sn vss sg13_lv_nmos w=224u l=4.6u ng=8          $ 1030 um2, flicker; fixed by the vcm replica
+xnp2 v1p vin sn vss sg13_lv_nmos w=224u l=4.6u ng=8
 xntail sn cmi1 vss vss sg13_lv_nmos w=48u l=8u ng=12         $ 6 times xs1n, 4 um fingers
 
 * stage-1 common-mode loop
 * Every mirror in this loop keeps 4 um fingers, because narrower or wider fingers shift the
 * threshold and a few percent of ratio error moves v1 by tens of millivolts.
-xs1ref s1q ibp vdd vdd sg13_lv_pmos w=24u l=24u ng=6         $ 1 uA reference
+xs1ref s1q ibp vdd vdd sg13_lv_pmos w=12u l=24u ng=3         $ 0.5 uA reference
 xs1cd s1q s1q s1g vss sg13_lv_nmos w=16u l=2u ng=4           $ gate of xs1c, one vgs above s1g
 xs1b s1g s1g s1rb vss sg13_lv_nmos w=32u l=8u ng=8           $ weak inversion, high gm against the sense
 xs1r1 s1rb vwin vss vss sg13_lv_nmos w=0.6u l=18u ng=1       $ triode at 0.1 V, degenerates xs1b
@@ -30,37 +30,46 @@ xs1c s1d s1q s1ca vss sg13_lv_nmos w=16u l=2u ng=4           $ cascode, holds s1
 xs1s1 s1sa v1p vss vss sg13_lv_nmos w=0.6u l=18u ng=1        $ zero near 3 MHz, matches the reference
 xs1s2 s1sa v1n vss vss sg13_lv_nmos w=0.6u l=18u ng=1
 xs1d s1d s1d vdd vdd sg13_lv_pmos w=8u l=8u ng=2             $ 1 uA, long against the vds mismatch
-xs1m s1x s1d vdd vdd sg13_lv_pmos w=16u l=8u ng=4            $ doubles the sense current
+xs1m s1x s1d vdd vdd sg13_lv_pmos w=16u l=8u ng=4            $ doubles the sense current, 1 uA
 
 * tail diode at the tail's drain voltage
 * The kit's nMOS copies about 5 % more current at the tail's 0.43 V than at a diode's 0.25 V
 * (fast_hot), and the sign of that difference turns at slow_cold. xs1n is therefore no diode.
 * Its drain sits at sn through xs1rep, a pair finger gated by vcm, and the follower xs1f
 * closes the loop from s1x to the tail gate.
-xs1rep s1x vcm s1nd vss sg13_lv_nmos w=37.34u l=2.3u ng=2    $ pair length and current density
-xs1n s1nd cmo1 vss vss sg13_lv_nmos w=8u l=8u ng=2           $ 2 uA, a sixth of the tail
+xs1rep s1x vcm s1nd vss sg13_lv_nmos w=37.34u l=4.6u ng=2    $ pair length and current density
+xs1n s1nd cmo1 vss vss sg13_lv_nmos w=4u l=8u ng=1           $ 1 uA, a twelfth of the tail
 xs1f vdd s1x cmo1 vss sg13_lv_nmos w=2u l=2u ng=1            $ vgs keeps xs1rep saturated at fast_hot
-xs1fb cmo1 ibn vss vss sg13_lv_nmos w=16u l=4u ng=4          $ 4 uA, drives the tail gate
+xs1fb cmo1 ibn vss vss sg13_lv_nmos w=4u l=4u ng=1           $ 1 uA, drives the tail gate
 xcs1x s1x vss cap_cmim w=41u l=41u                           $ 2.5 pF, 59 deg in the local loop
 
 * stage 2, crossed for a non-inverting path
 * xs2kp and xs2kn let the output loop pull v2 down while v1 sits low and the pair is off, so
 * no dip can leave both outputs held high or low.
-xs2a v2n v1p t2 vss sg13_lv_nmos w=16u l=1u ng=4             $ 2 uA, weak inversion, gm2 55 uS
+xs2a v2n v1p t2 vss sg13_lv_nmos w=16u l=1u ng=4             $ 1.5 uA, weak inversion
 xs2b v2p v1n t2 vss sg13_lv_nmos w=16u l=1u ng=4
-xs2tail t2 ibn vss vss sg13_lv_nmos w=16u l=4u ng=4          $ 4 uA
-xs2lp v2p cmd vdd vdd sg13_lv_pmos w=20u l=2u ng=10          $ 5 times xocd, 2.5 uA
-xs2ln v2n cmd vdd vdd sg13_lv_pmos w=20u l=2u ng=10
+xs2tail t2 ibn vss vss sg13_lv_nmos w=12u l=4u ng=3          $ 3 uA
+xs2lp v2p cmd vdd vdd sg13_lv_pmos w=16u l=2u ng=8           $ 4 times xocd, 2 uA
+xs2ln v2n cmd vdd vdd sg13_lv_pmos w=16u l=2u ng=8
 xs2kp v2p ibn vss vss sg13_lv_nmos w=4u l=8u ng=1            $ 0.5 uA
 xs2kn v2n ibn vss vss sg13_lv_nmos w=4u l=8u ng=1
 
-* stage 3, class A
+* stage 3, class AB
 * Near the pole pair of stages 2 and 3 the nested Miller zeros lift the loop gain to about
-* beta gm1 / gm3, whatever Cm1 and Cm2 are, so gm3 alone sets the differential gain margin.
-xo3pp vop v2n vdd vdd sg13_lv_pmos w=140u l=0.5u ng=14       $ gm3 about 400 uS
-xo3pn von v2p vdd vdd sg13_lv_pmos w=140u l=0.5u ng=14
-xo3np vop ibn vss vss sg13_lv_nmos w=56u l=4u ng=14          $ 15.6 uA, vdsat 0.13 V
-xo3nn von ibn vss vss sg13_lv_nmos w=56u l=4u ng=14
+* beta gm1 / gm3, whatever Cm1 and Cm2 are, so gm3 sets the differential gain margin.
+* The sinks take v2 through a coupling capacitor above about 50 kHz and their bias through
+* rhigh below it (a quasi-floating gate), so gm3 is the sum of both devices where the margin
+* is decided while the idle current stays that of a plain mirror.
+xo3pp vop v2n vdd vdd sg13_lv_pmos w=60u l=0.5u ng=6         $ 5 uA, weak inversion
+xo3pn von v2p vdd vdd sg13_lv_pmos w=60u l=0.5u ng=6
+xo3np vop g3p vss vss sg13_lv_nmos w=40u l=1u ng=10          $ 5 uA, ten times xo3b
+xo3nn von g3n vss vss sg13_lv_nmos w=40u l=1u ng=10
+xo3ref g3b ibp vdd vdd sg13_lv_pmos w=12u l=24u ng=3         $ 0.5 uA
+xo3b g3b g3b vss vss sg13_lv_nmos w=4u l=1u ng=1             $ the sinks' length
+xro3p g3b g3p vss rhigh w=0.5u l=63.655u b=13                $ 2.66 Mohm, 46 kHz with the gate
+xro3n g3b g3n vss rhigh w=0.5u l=63.655u b=13
+xcc3p v2n g3p cap_cmim w=25.8u l=25.8u                       $ 1 pF, four times the sink's gate
+xcc3n v2p g3n cap_cmim w=25.8u l=25.8u
 
 * output common-mode sense
 * the sense taps leave the cell as sop and son and are joined to the outputs one level up,

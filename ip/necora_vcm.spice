@@ -1,8 +1,8 @@
 .subckt necora_vcm vdd vss ibn ibp vcm vwin
 
 * replica diodes, one stage-1 finger each at 0.75 uA
-xmp ibp ibp vdd vdd sg13_lv_pmos w=14u l=2.3u ng=1 $ pmos pair finger
-xmn ibn ibn vss vss sg13_lv_nmos w=14u l=2.3u ng=1 $ nmos pair finger
+xmp ibp ibp vdd vdd sg13_lv_pmos w=28u l=4.6u ng=1 $ pmos pair finger
+xmn ibn ibn vss vss sg13_lv_nmos w=28u l=4.6u ng=1 $ nmos pair finger
 
 * equal-headroom divider
 * The tap sits at 11/21 of the way from ibn to ibp, not at the middle. The nMOS pair source rides
