@@ -35,12 +35,13 @@ def draw(layout):
 
     # vcm at the bottom, bias above it, op-amp on top; the channel on the left carries the joins
     bias_y = vcm.dbbox().height() + GAP
-    ota_y = bias_y + bias.dbbox().height() + GAP
+    ota_y = bias_y + bias.dbbox().height() + GAP - ota.dbbox().bottom
+    ota_x = -ota.dbbox().left
     place(core, vcm, CHANNEL, 0.0)
     place(core, bias, CHANNEL, bias_y)
-    place(core, ota, 0.0, ota_y)
+    place(core, ota, ota_x, ota_y)
     blocks = {"bias": moved(bias_pins, CHANNEL, bias_y), "vcm": moved(vcm_pins, CHANNEL, 0.0)}
-    ota_pins = moved(ota_pins, 0.0, ota_y)
+    ota_pins = moved(ota_pins, ota_x, ota_y)
 
     # supplies: the op-amp's metal3 rails run down the left edge, the other blocks' metal4 rails reach them
     for net in ("vdd", "vss"):
@@ -70,20 +71,14 @@ def draw(layout):
             via(core, "Metal3", "Metal4", turn, y)
             via(core, "Metal3", "Metal4", x, y)
             lows.append(shape.bottom)
-        bottom = 0.0 if net in PORTS else min(lows)
-        box(core, "Metal3", column.left, bottom, column.right, column.top)
+        box(core, "Metal3", column.left, min(lows), column.right, column.top)
 
-    # ports straight down to the bottom edge
-    for net in PORTS:
-        if net in ("vdd", "vss") or net in JOINS:
-            continue
-        column = ota_pins[net][1]
-        box(core, "Metal3", column.left, 0.0, column.right, column.top)
+    # ports are labelled where the op-amp brings them out
     for net in PORTS:
         if net in ("vdd", "vss"):
             continue
-        column = ota_pins[net][1]
-        label(core, "Metal3", net, (column.left + column.right) / 2, 0.5)
+        metal, shape = ota_pins[net]
+        label(core, metal, net, shape.center().x, shape.center().y)
 
     # start-up nets, named as the extracted netlist names them, so that a bench reaches them
     # even where no schematic is matched to the layout

@@ -1,23 +1,28 @@
 import os
+import re
 import sys
+from itertools import product
 
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import box, device, label, new_layout, place, via, write  # noqa: E402
 
-PORTS = ["vdd", "vss", "vip", "vin", "vop", "von", "vcm", "vwin", "ibn", "ibp", "cmo1", "cmi1",
-         "sop", "son", "rep_p", "rep_n"]
-RAILS = {"vdd": (0.0, 2.0), "vss": (2.6, 4.6)}
-TRUNK_START = 5.4
-TRUNK_PITCH = 1.0
-ROW_START = 50.0
-DEVICE_GAP = 1.0
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCHEMATICS = [os.path.join(ROOT, "ip", "necora_ota.spice"), os.path.join(ROOT, "ip", "necora_vcm.spice")]
+
+# mirror nets: the first of each pair is drawn on the left of the axis, the second on the right
+PAIRS = [("vip", "vin"), ("v1n", "v1p"), ("v2n", "v2p"), ("vop", "von"), ("z1p", "z1n"), ("g3p", "g3n"),
+         ("sop", "son"), ("z1p", "z1n")]
+SWAP = {**{a: b for a, b in PAIRS}, **{b: a for a, b in PAIRS}}
+LEFT = {a for a, _ in PAIRS}
+RAILS = ("vdd", "vss")
+
+CHANNEL_PITCH = 0.8
 TRACK_PITCH = 0.5
 GATE_PITCH = 0.8
-LONG_PITCH = 1.2
-SENSE_SEGMENTS = 25
-SENSE_SEGMENT = 1925.0 / SENSE_SEGMENTS
+DEVICE_GAP = 1.0
+ROW_GAP = 0.6
 CAP_UNIT = 36.5
 
 
@@ -25,73 +30,128 @@ def um(value):
     return f"{round(value, 4):g}u"
 
 
-def mos(kind, finger, length, fingers, source, drain, gate):
-    return {"kind": kind, "finger": finger, "length": length, "fingers": fingers,
-            "source": source, "drain": drain, "gate": gate}
+def swap(net):
+    return SWAP.get(net, net)
 
 
-def dummy(kind, finger, length, net):
-    return mos(kind, finger, length, 1, net, net, net)
+def side(net):
+    if net in LEFT:
+        return "left"
+    if net in SWAP:
+        return "right"
+    return "shared"
 
 
-def active_width(unit):
-    return unit["fingers"] * (unit["length"] + 0.38) + 0.3
+# schematic
+
+def number(text):
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3, "": 1e6}
+    match = re.fullmatch(r"([0-9.eE+-]+)([unm]?)", text)
+    if not match:
+        raise ValueError(f"unreadable size {text}")
+    return float(match.group(1)) * scale[match.group(2)]
 
 
-class Router:
-    """Vertical Metal3 trunks left of the rows, one per net, fed by Metal2 branches."""
+def read_devices(paths):
+    """Instance name: (nets, model, sizes in um and counts), from the schematic subcircuits."""
+    devices = {}
+    for path in paths:
+        with open(path) as handle:
+            for line in handle:
+                words = line.split("$")[0].split()
+                if not words or not words[0].lower().startswith("x"):
+                    continue
+                nets = [word for word in words[1:] if "=" not in word]
+                sizes = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+                model = nets.pop()
+                devices[words[0].lower()] = (nets, model, {key: number(value) if key in ("w", "l") else int(value)
+                                                           for key, value in sizes.items()})
+    return devices
 
-    def __init__(self, cell):
-        self.cell = cell
-        self.x = {net: (low + high) / 2 for net, (low, high) in RAILS.items()}
-        self.low = {}
-        self.high = {}
-        self.next = TRUNK_START
-        self.branches = []
 
-    def trunk(self, net):
-        if net not in self.x:
-            self.x[net] = self.next
-            self.next += TRUNK_PITCH
-        return self.x[net]
+DEVICES = read_devices(SCHEMATICS)
 
-    def reach(self, net, y):
-        self.trunk(net)
-        self.low[net] = min(self.low.get(net, y), y)
-        self.high[net] = max(self.high.get(net, y), y)
 
-    def branch(self, net, y, right):
-        x = self.trunk(net)
-        half = 0.35 if net in RAILS else 0.145
-        for other, other_y in self.branches:
-            if other != net and abs(other_y - y) < 0.45:
-                raise RuntimeError(f"branch of {net} at {y:.3f} meets {other} at {other_y:.3f}")
-        self.branches.append((net, y))
-        box(self.cell, "Metal2", x - half, y - 0.1, max(right, x) + 0.15, y + 0.1)
-        via(self.cell, "Metal2", "Metal3", x, y, columns=3 if net in RAILS else 1)
-        self.reach(net, y)
+def mos_size(name):
+    nets, model, sizes = DEVICES[name]
+    return sizes["w"] / sizes["ng"], sizes["l"], sizes["ng"]
 
-    def finish(self, bottom, top):
-        pins = {}
-        for net, (low, high) in RAILS.items():
-            box(self.cell, "Metal3", low, bottom, high, top)
-            pins[net] = ("Metal3", db.DBox(low, bottom, high, top))
-        for net, x in self.x.items():
-            if net in RAILS:
-                continue
-            low = bottom if net in PORTS else self.low[net] - 0.3
-            box(self.cell, "Metal3", x - 0.15, low, x + 0.15, self.high[net] + 0.3)
-            if net in PORTS:
-                pins[net] = ("Metal3", db.DBox(x - 0.15, bottom, x + 0.15, bottom + 1.0))
-        return pins
+
+def unit(name, fingers=None, gate_side="bottom"):
+    nets, model, sizes = DEVICES[name]
+    drain, gate, source, _ = nets
+    finger, length, count = mos_size(name)
+    return {"kind": "pmos" if model.endswith("pmos") else "nmos", "finger": finger, "length": length,
+            "fingers": count if fingers is None else fingers, "source": source, "drain": drain,
+            "gate": gate, "side": gate_side, "name": name}
+
+
+def units(name, size, gate_side="bottom"):
+    """A device cut into units of size fingers."""
+    count = mos_size(name)[2]
+    if count % size:
+        raise ValueError(f"{name}: {count} fingers do not split into units of {size}")
+    return [unit(name, size, gate_side) for _ in range(count // size)]
+
+
+def dummy(like, net):
+    return {**like, "fingers": 1, "source": net, "drain": net, "gate": net, "name": "dummy"}
+
+
+def mirrored(item):
+    if not isinstance(item, dict):
+        return item
+    flipped = {"bottom": "top", "top": "bottom"}[item["side"]]
+    return {**item, "source": swap(item["source"]), "drain": swap(item["drain"]), "gate": swap(item["gate"]),
+            "side": flipped}
+
+
+def interleave(count):
+    """Order of count A units and count B units that turns into itself when rotated by half a turn with A and
+    B exchanged, with the two centroids as close as such an order allows."""
+    best = None
+    for half in product("AB", repeat=count):
+        order = list(half) + ["B" if letter == "A" else "A" for letter in reversed(half)]
+        spread = abs(sum(i for i, x in enumerate(order) if x == "A") - sum(i for i, x in enumerate(order) if x == "B"))
+        runs = sum(1 for a, b in zip(order, order[1:]) if a == b)
+        key = (spread, runs, order[0] != "A")
+        if best is None or key < best[0]:
+            best = (key, order)
+    return best[1]
+
+
+def partner(name):
+    nets, model, _ = DEVICES[name]
+    for other, (other_nets, other_model, _) in DEVICES.items():
+        if other != name and other_model == model and other_nets[:3] == [swap(net) for net in nets[:3]]:
+            return other
+    raise KeyError(f"{name} has no mirror device")
+
+
+def mirror_half(name, size):
+    """Left half of a row of a device and its mirror, the first gated from below and the second from above."""
+    count = mos_size(name)[2] // size
+    other = partner(name)
+    order = interleave(count)
+    cells = [unit(name, size, "bottom") if letter == "A" else unit(other, size, "top") for letter in order]
+    return cells[:count]
+
+
+def right_of(left):
+    return [mirrored(item) for item in reversed(left)]
 
 
 class Builder:
-    def __init__(self, layout, cell):
+    def __init__(self, layout, cell, channel):
         self.layout = layout
         self.cell = cell
-        self.router = Router(cell)
         self.cache = {}
+        self.tracks = []       # (net, y, x1, x2)
+        self.points = []       # (net, x, y) where a trunk must reach
+        self.taps = []         # (net, y, x1, x2)
+        self.sides = []        # (net, y, x, left): Metal2 from x out to a rail or an outline trunk
+        self.half = channel / 2
+        self.extent = 0.0
 
     def pcell(self, name, **params):
         key = (name, tuple(sorted(params.items())))
@@ -99,212 +159,192 @@ class Builder:
             self.cache[key] = device(self.layout, name, **params)
         return self.cache[key]
 
-    # well and substrate ties
+    def widen(self, x):
+        self.extent = max(self.extent, abs(x))
 
-    def tap(self, kind, net, x1, x2, y, tie=None):
-        length = x2 - x1
-        cell = self.pcell(kind, w=um(1.0), l=um(length))
+    def tap(self, kind, net, x1, x2, y):
+        cell = self.pcell(kind, w=um(1.0), l=um(x2 - x1))
         place(self.cell, cell, x2, y, rotation=90)
         step = 4.0
-        count = max(1, int((length - 1.0) // step) + 1)
-        first = x1 + (length - (count - 1) * step) / 2
-        if tie is None:
-            for index in range(count):
-                via(self.cell, "Metal1", "Metal2", first + index * step, y + 0.5)
-            self.router.branch(net, y + 0.5, x2 - 0.2)
-            return
-        # a second tap in a row is tied up to a source strip, because its own branch would cross the first
-        strip, active = tie
-        box(self.cell, "Metal1", strip - 0.08, y + 0.5, strip + 0.08, active + 0.2)
+        count = max(1, int((x2 - x1 - 1.0) // step) + 1)
+        first = x1 + (x2 - x1 - (count - 1) * step) / 2
+        for index in range(count):
+            via(self.cell, "Metal1", "Metal2", first + index * step, y + 0.5)
+        self.track(net, y + 0.5, x1, x2)
+        self.widen(x1)
+        self.widen(x2)
 
-    # device rows
+    def post(self, kind, net, x, y1, y2):
+        """Upright tap bar, the sides of a guard ring."""
+        cell = self.pcell(kind, w=um(1.0), l=um(y2 - y1))
+        place(self.cell, cell, x, y1)
+        box(self.cell, "Metal1", x + 0.08, y1 - 0.5, x + 0.92, y2 + 0.5)
 
-    def row(self, y0, units, taps=None, start=ROW_START):
-        """Units left to right, gates from bars below, sources and drains on tracks over the fingers."""
-        gates = []
-        channels = []
-        for unit in units:
-            if isinstance(unit, dict):
-                if unit["gate"] not in gates:
-                    gates.append(unit["gate"])
-                for net in (unit["source"], unit["drain"]):
+    def row(self, y0, left, right, over=None, tap=None, gap=None, outer=()):
+        """Units left and right of the channel; gates from bars below or above, sources and drains on
+        tracks over the fingers. Every track runs the whole row, so that mirror nets see the same neighbours."""
+        gap = self.half if gap is None else gap
+        units = [item for item in left + right if isinstance(item, dict)]
+        kind = units[0]["kind"]
+
+        bottom_gates, top_gates, channels = [], [], []
+        for item in left + right:
+            if not isinstance(item, dict) or item["name"] == "dummy":
+                continue
+            if item.get("diode"):
+                for net in (item["source"], item["drain"]):
                     if net not in channels:
                         channels.append(net)
-        fingers = [unit["finger"] for unit in units if isinstance(unit, dict)]
-        thinnest, widest = min(fingers), max(fingers)
-        active = y0 + 2.8 + GATE_PITCH * (len(gates) - 1)
+                continue
+            gates = bottom_gates if item["side"] == "bottom" else top_gates
+            if item["gate"] not in gates:
+                gates.append(item["gate"])
+            for net in (item["source"], item["drain"]):
+                if net not in channels:
+                    channels.append(net)
+        for item in units:
+            if item["name"] == "dummy" and item["source"] not in channels:
+                channels.append(item["source"])
+        if over is not None:
+            if sorted(set(over) | set(outer)) != sorted(channels):
+                raise RuntimeError(f"row tracks {over} against nets {channels}")
+            channels = over
+        # mirror order of gate tracks: the one nearest the fingers carries the mirror nets
+        bottom_gates.sort(key=lambda net: net in SWAP)
+        top_gates.sort(key=lambda net: net in SWAP)
 
-        gate_y = {net: active - 1.2 - GATE_PITCH * index for index, net in enumerate(gates)}
-        track_y = {}
-        over = []
+        fingers = [item["finger"] for item in units]
+        thinnest, widest = min(fingers), max(fingers)
+        active = y0 + 1.0 + 1.2 + GATE_PITCH * (max(len(bottom_gates), 1) + len(outer))
+        gate_y = {}
+        for index, net in enumerate(reversed(bottom_gates)):
+            gate_y[(net, "bottom")] = active - 1.2 - GATE_PITCH * index
+        top_active = active + widest
+        for index, net in enumerate(reversed(top_gates)):
+            gate_y[(net, "top")] = top_active + 1.2 + GATE_PITCH * index
+
         if thinnest < 1.0:
-            over = [active + thinnest / 2]
+            levels = [active + thinnest / 2]
         else:
+            levels = []
             y = active + 0.35
             while y <= active + thinnest - 0.35 + 1e-9:
-                over.append(y)
+                levels.append(y)
                 y += TRACK_PITCH
-        if len(channels) < len(over) and len(channels) > 1:
-            # spread the tracks over the fingers to keep neighbouring nets apart
-            step = (len(over) - 1) / (len(channels) - 1)
-            over = [over[round(index * step)] for index in range(len(channels))]
-        above = active + widest + 0.6
-        for index, net in enumerate(channels):
-            if index < len(over):
-                track_y[net] = over[index]
-            else:
-                track_y[net] = above
+        if len(channels) > len(levels):
+            if top_gates:
+                raise RuntimeError(f"{len(channels)} tracks on {thinnest} um fingers")
+            above = top_active + 0.6
+            while len(levels) < len(channels):
+                levels.append(above)
                 above += TRACK_PITCH
-        top = max([active + widest] + list(track_y.values())) + 0.6
+        elif len(channels) > 1:
+            step = (len(levels) - 1) / (len(channels) - 1)
+            levels = [levels[round(index * step)] for index in range(len(channels))]
+        else:
+            levels = [levels[len(levels) // 2]]
+        track_y = {}
+        for net, level in zip(channels, levels):
+            track_y.setdefault(net, []).append(level)
+        # nets that run both below and above the gate tracks, in mirror order
+        lowest = min([active - 1.2 + GATE_PITCH] + [y for (net, where), y in gate_y.items() if where == "bottom"])
+        highest = max([top_active + 1.2 - GATE_PITCH] + [y for (net, where), y in gate_y.items() if where == "top"])
+        for index, net in enumerate(outer):
+            track_y.setdefault(net, []).extend([lowest - GATE_PITCH * (index + 1), highest + GATE_PITCH * (index + 1)])
+        top = max([top_active] + [y for ys in track_y.values() for y in ys] + [y for y in gate_y.values()]) + 0.6
 
-        right = {}
+        # place
+        def width(items):
+            return sum(item if not isinstance(item, dict) else active_width(item) + DEVICE_GAP for item in items) - DEVICE_GAP
+
         placed = []
-        x = start
-        for unit in units:
-            if not isinstance(unit, dict):
-                x += unit
-                continue
-            length, finger, count = unit["length"], unit["finger"], unit["fingers"]
-            cell = self.pcell(unit["kind"], w=um(finger * count), l=um(length), ng=str(count))
+        x = -gap - width(left)
+        for half, start in ((left, -gap - width(left)), (right, gap)):
+            x = start
+            for item in half:
+                if not isinstance(item, dict):
+                    x += item
+                    continue
+                placed.append((item, x))
+                x += active_width(item) + DEVICE_GAP
+        x1 = -gap - width(left) - 0.5
+        x2 = gap + width(right) + 0.5
+
+        for item, x in placed:
+            length, finger, count = item["length"], item["finger"], item["fingers"]
+            cell = self.pcell(item["kind"], w=um(finger * count), l=um(length), ng=str(count))
             place(self.cell, cell, x, active)
             pitch = length + 0.38
-
             for index in range(count + 1):
-                net = unit["source"] if index % 2 == 0 else unit["drain"]
+                net = item["source"] if index % 2 == 0 else item["drain"]
                 strip = x + 0.15 + pitch * index
-                y = track_y[net]
-                if y > active + finger:
-                    box(self.cell, "Metal1", strip - 0.08, active + finger - 0.2, strip + 0.08, y + 0.105)
-                elif finger < 1.0:
-                    box(self.cell, "Metal1", strip - 0.16, active, strip + 0.16, active + finger)
-                via(self.cell, "Metal1", "Metal2", strip, y)
-                right[net] = max(right.get(net, strip), strip)
+                for y in track_y[net]:
+                    if y < active:
+                        box(self.cell, "Metal1", strip - 0.08, y - 0.105, strip + 0.08, active + 0.2)
+                    elif y > active + finger:
+                        box(self.cell, "Metal1", strip - 0.08, active + finger - 0.2, strip + 0.08, y + 0.105)
+                    elif finger < 1.0:
+                        box(self.cell, "Metal1", strip - 0.16, active, strip + 0.16, active + finger)
+                    via(self.cell, "Metal1", "Metal2", strip, y)
 
-            box(self.cell, "GatPoly", x + 0.34, active - 0.6, x + 0.34 + length + (count - 1) * pitch, active - 0.18)
             gate_x = x + 0.34 + length / 2
-            via(self.cell, "GatPoly", "Metal1", gate_x, active - 0.39)
-            y = gate_y[unit["gate"]]
-            box(self.cell, "Metal1", gate_x - 0.1, y - 0.105, gate_x + 0.1, active - 0.31)
+            span = (x + 0.34, x + 0.34 + length + (count - 1) * pitch)
+            if item["side"] == "bottom":
+                box(self.cell, "GatPoly", span[0], active - 0.6, span[1], active - 0.18)
+                via(self.cell, "GatPoly", "Metal1", gate_x, active - 0.39)
+                y = gate_y[(item["gate"], "bottom")] if item["name"] != "dummy" and not item.get("diode") else None
+                if y is None:
+                    continue
+                box(self.cell, "Metal1", gate_x - 0.1, y - 0.105, gate_x + 0.1, active - 0.31)
+            else:
+                box(self.cell, "GatPoly", span[0], active + finger + 0.18, span[1], active + finger + 0.6)
+                via(self.cell, "GatPoly", "Metal1", gate_x, active + finger + 0.39)
+                y = gate_y[(item["gate"], "top")] if item["name"] != "dummy" else None
+                if y is None:
+                    continue
+                box(self.cell, "Metal1", gate_x - 0.1, active + finger + 0.31, gate_x + 0.1, y + 0.105)
             via(self.cell, "Metal1", "Metal2", gate_x, y)
-            right[unit["gate"]] = max(right.get(unit["gate"], gate_x), gate_x)
 
-            placed.append((unit, x, active))
-            x += active_width(unit) + DEVICE_GAP
-        end = x - DEVICE_GAP
+        # dummies: gate tied by Metal1 to the source strip beside it
+        for item, x in placed:
+            if item["name"] != "dummy":
+                continue
+            gate_x = x + 0.34 + item["length"] / 2
+            low = active - 0.39 if item["side"] == "bottom" else active + item["finger"] + 0.39
+            box(self.cell, "Metal1", x + 0.07, low - 0.15, gate_x + 0.18, low + 0.15)
+            box(self.cell, "Metal1", x + 0.07, min(low, active), x + 0.23, max(low, active + item["finger"]))
 
-        for net, y in list(gate_y.items()) + list(track_y.items()):
-            self.router.branch(net, y, right[net])
-        if taps is None:
-            kind = "ntap1" if units[0]["kind"] == "pmos" else "ptap1"
-            rail = "vdd" if kind == "ntap1" else "vss"
-            taps = [(kind, rail, start - 0.5, end + 0.5)]
-        for index, (kind, net, x1, x2) in enumerate(taps):
-            tie = None
-            if index > 0:
-                unit, unit_x, _ = next(entry for entry in placed if entry[1] > x1 and entry[0]["source"] == net)
-                tie = (unit_x + 0.15, active)
-            self.tap(kind, net, x1, end + 0.5 if x2 is None else x2, y0, tie)
-        return {"bottom": y0, "active": active, "top": top, "active_top": active + widest, "left": start - 0.5, "right": end + 0.5,
-                "placed": placed}
+        for net, levels in track_y.items():
+            for y in levels:
+                self.track(net, y, x1 + 0.3, x2 - 0.3)
+        for (net, _), y in gate_y.items():
+            self.track(net, y, x1 + 0.3, x2 - 0.3)
+
+        if tap is not False:
+            tap_kind = "ntap1" if kind == "pmos" else "ptap1"
+            self.tap(tap_kind, tap or ("vdd" if kind == "pmos" else "vss"), x1, x2, y0)
+            # a row gated from both sides gets a tap on both sides, so that its mirror nets see the same shield
+            if top_gates:
+                self.tap(tap_kind, tap or ("vdd" if kind == "pmos" else "vss"), x1, x2, top)
+                top += 1.0
+        self.widen(x1)
+        self.widen(x2)
+        return {"bottom": y0, "active": active, "top": top, "left": x1, "right": x2, "placed": placed,
+                "active_top": top_active, "tracks": track_y, "gates": gate_y}
+
+    def track(self, net, y, x1, x2, metal="Metal2"):
+        half = 0.1 if metal == "Metal2" else 0.3
+        box(self.cell, metal, x1, y - half, x2, y + half)
+        self.tracks.append((net, y, x1, x2, metal))
+        if os.environ.get("NECORA_TRACE"):
+            label(self.cell, metal, net, (x1 + x2) / 2, y)
 
     def well(self, x1, y1, x2, y2):
         box(self.cell, "NWell", x1, y1, x2, y2)
 
 
-def pair_row(kind, finger, length, source, first, second):
-    """Halves A B B A A B B A of two ng=8 devices, dummies at the ends."""
-    a = mos(kind, finger, length, 2, source, first[0], first[1])
-    b = mos(kind, finger, length, 2, source, second[0], second[1])
-    end = dummy(kind, finger, length, source)
-    return [end, a, b, b, a, a, b, b, a, end]
-
-
-def draw_transistors(builder):
-    rows = {}
-    row = builder.row
-    y = 2.0
-
-    # nmos rows
-    rows["ocamp"] = row(y, [dummy("nmos", 4, 2, "vss"), mos("nmos", 4, 2, 2, "tc", "cmd", "ocm"),
-                            mos("nmos", 4, 2, 2, "tc", "cmr", "vcm"), dummy("nmos", 4, 2, "vss")])
-    rows["stage2"] = row(rows["ocamp"]["top"], [
-        dummy("nmos", 4, 1, "vss"), mos("nmos", 4, 1, 4, "t2", "v2n", "v1p"),
-        mos("nmos", 4, 1, 4, "t2", "v2p", "v1n"), dummy("nmos", 4, 1, "vss")])
-    rows["bleed"] = row(rows["stage2"]["top"], [
-        dummy("nmos", 4, 8, "vss"), mos("nmos", 4, 8, 1, "vss", "v2p", "ibn"),
-        mos("nmos", 4, 8, 1, "vss", "v2n", "ibn"), dummy("nmos", 4, 8, "vss")])
-    rows["ibn"] = row(rows["bleed"]["top"], [
-        dummy("nmos", 4, 4, "vss"), mos("nmos", 4, 4, 14, "vss", "vop", "ibn"),
-        mos("nmos", 4, 4, 1, "vss", "tc", "ibn"), mos("nmos", 4, 4, 1, "vss", "ibn", "ibn"),
-        mos("nmos", 4, 4, 4, "vss", "t2", "ibn"), mos("nmos", 4, 4, 14, "vss", "von", "ibn"),
-        dummy("nmos", 4, 4, "vss")])
-
-    # input pairs with their vcm replicas
-    replica_n = [mos("nmos", 14, 2.3, 1, "vss", "rep_n", "rep_n"), 5.0]
-    rows["npair"] = row(rows["ibn"]["top"], replica_n + pair_row(
-        "nmos", 14, 2.3, "sn", ("v1n", "vip"), ("v1p", "vin")))
-    y = rows["npair"]["top"] + 2.0
-    replica_p = [mos("pmos", 14, 2.3, 1, "vdd", "rep_p", "rep_p"), 5.0]
-    replica_end = ROW_START + active_width(replica_p[0])
-    pair_start = replica_end + DEVICE_GAP + 5.0
-    rows["ppair"] = row(y, replica_p + pair_row(
-        "pmos", 14, 2.3, "sp", ("v1n", "vip"), ("v1p", "vin")),
-        taps=[("ntap1", "vdd", ROW_START - 0.5, replica_end + 0.5), ("ntap1", "sp", pair_start - 0.5, None)])
-    ppair = rows["ppair"]
-    builder.well(ROW_START - 1.0, ppair["bottom"] - 0.3, replica_end + 1.0, ppair["active"] + 14.6)
-    builder.well(pair_start - 1.0, ppair["bottom"] - 0.3, ppair["right"] + 0.5, ppair["active"] + 14.6)
-
-    # pmos rows in one well
-    y = ppair["top"] + 3.0
-    well_bottom = y - 0.3
-    rows["stage3"] = row(y, [
-        dummy("pmos", 10, 0.5, "vdd"), mos("pmos", 10, 0.5, 14, "vdd", "vop", "v2n"),
-        mos("pmos", 10, 0.5, 14, "vdd", "von", "v2p"), dummy("pmos", 10, 0.5, "vdd")])
-    rows["loads"] = row(rows["stage3"]["top"], [
-        dummy("pmos", 2, 2, "vdd"), mos("pmos", 2, 2, 10, "vdd", "v2p", "cmd"),
-        mos("pmos", 2, 2, 2, "vdd", "cmd", "cmd"), mos("pmos", 2, 2, 2, "vdd", "cmr", "cmr"),
-        mos("pmos", 2, 2, 10, "vdd", "v2n", "cmd"), dummy("pmos", 2, 2, "vdd")])
-
-    # pmos tail in nine rows of 8 fingers, diode in the middle row
-    tail = [dummy("pmos", 4, 24, "vdd"), mos("pmos", 4, 24, 8, "vdd", "sp", "ibp"), dummy("pmos", 4, 24, "vdd")]
-    diode = [dummy("pmos", 4, 24, "vdd"), mos("pmos", 4, 24, 6, "vdd", "ibp", "ibp"), dummy("pmos", 4, 24, "vdd")]
-    y = rows["loads"]["top"]
-    for index in range(10):
-        name = "xbp" if index == 4 else f"tail{index}"
-        rows[name] = row(y, diode if index == 4 else tail)
-        y = rows[name]["top"]
-    rows["pmos_well"] = (well_bottom, y)
-    return rows
-
-
-def draw_stage1_loop(builder, rows):
-    """The stage-1 common-mode loop and the nMOS tail, a block of its own above the tail rows."""
-    row = builder.row
-    well_bottom, y = rows["pmos_well"]
-    rows["s1ref"] = row(y, [
-        dummy("pmos", 4, 24, "vdd"), mos("pmos", 4, 24, 6, "vdd", "s1q", "ibp"), dummy("pmos", 4, 24, "vdd")])
-    rows["s1d"] = row(rows["s1ref"]["top"], [
-        dummy("pmos", 4, 8, "vdd"), mos("pmos", 4, 8, 2, "vdd", "s1d", "s1d"),
-        mos("pmos", 4, 8, 4, "vdd", "s1x", "s1d"), dummy("pmos", 4, 8, "vdd")])
-    rows["pmos_well"] = (well_bottom, rows["s1d"]["active_top"] + 1.0)
-
-    y = rows["pmos_well"][1] + 1.5
-    rows["s1n"] = row(y, [
-        dummy("nmos", 4, 8, "vss"), mos("nmos", 4, 8, 8, "s1rb", "s1g", "s1g"),
-        mos("nmos", 4, 8, 8, "s1sa", "s1ca", "s1g"), mos("nmos", 4, 8, 2, "vss", "s1nd", "cmo1"),
-        mos("nmos", 4, 8, 12, "vss", "sn", "cmi1"), dummy("nmos", 4, 8, "vss")])
-    rows["s1sense"] = row(rows["s1n"]["top"], [
-        dummy("nmos", 0.6, 18, "vss"), mos("nmos", 0.6, 18, 1, "vss", "s1rb", "vwin"),
-        mos("nmos", 0.6, 18, 1, "vss", "s1rb", "vwin"), mos("nmos", 0.6, 18, 1, "vss", "s1sa", "v1p"),
-        mos("nmos", 0.6, 18, 1, "vss", "s1sa", "v1n"), dummy("nmos", 0.6, 18, "vss"),
-        2.0, mos("nmos", 4, 2, 4, "s1ca", "s1d", "s1q"), mos("nmos", 4, 2, 4, "s1g", "s1q", "s1q")])
-
-    # tail diode held at sn, its follower and the follower's sink
-    rows["s1follow"] = row(rows["s1sense"]["top"], [
-        dummy("nmos", 4, 4, "vss"), mos("nmos", 4, 4, 4, "vss", "cmo1", "ibn"), dummy("nmos", 4, 4, "vss"),
-        2.0, mos("nmos", 2, 2, 1, "cmo1", "vdd", "s1x"),
-        2.0, mos("nmos", 18.67, 2.3, 2, "s1nd", "s1x", "vcm")])
-    return rows["s1follow"]["top"]
+def active_width(item):
+    return item["fingers"] * (item["length"] + 0.38) + 0.3
 
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
@@ -317,132 +357,556 @@ def stack(cell, bottom, top, x, y):
         box(cell, metal, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
 
 
-def jog(builder, net, x, y_from, y_track):
-    box(builder.cell, "Metal1", x - 0.1, y_track - 0.105, x + 0.1, y_from)
-    via(builder.cell, "Metal1", "Metal2", x, y_track)
-    return x
+# device rows
+
+def diode_gate(builder, row, item, x):
+    """Gate of a diode tied to its drain strip beside the contact below the fingers."""
+    gate_x = x + 0.34 + item["length"] / 2
+    drain = x + 0.15 + item["length"] + 0.38
+    low = row["active"] - 0.39
+    box(builder.cell, "Metal1", gate_x - 0.1, low - 0.15, drain + 0.08, low + 0.15)
+    box(builder.cell, "Metal1", drain - 0.08, low - 0.15, drain + 0.08, row["active"] + 0.2)
 
 
-def draw_resistors(builder, y0):
+def replica(builder, name, row, outside, well=False):
+    """The vcm replica finger at the outer end of a pair row, drain and gate on a trunk at the outline."""
+    item = unit(name)
+    cell = builder.pcell(item["kind"], w=um(item["finger"]), l=um(item["length"]), ng="1")
+    pitch = item["length"] + 0.38
+    width = active_width(item)
+    x = outside - width if outside < 0 else outside
+    active = row["active"]
+    place(builder.cell, cell, x, active)
+    box(builder.cell, "GatPoly", x + 0.34, active - 0.6, x + 0.34 + item["length"], active - 0.18)
+    via(builder.cell, "GatPoly", "Metal1", x + 0.34 + item["length"] / 2, active - 0.39)
+    diode_gate(builder, row, item, x)
+    source, drain = x + 0.15, x + 0.15 + pitch
+    levels = (active + item["finger"] * 0.3, active + item["finger"] * 0.7)
+    via(builder.cell, "Metal1", "Metal2", source, levels[0])
+    via(builder.cell, "Metal1", "Metal2", drain, levels[1])
+    builder.sides.append((item["source"], levels[0], source, outside < 0))
+    builder.sides.append((f"rep_{item['kind'][0]}", levels[1], drain, outside < 0))
+    if well:
+        # own well and tap on vdd, apart from the pair's well on sp
+        post = x - 2.0 if outside > 0 else x + width + 1.0
+        builder.post("ntap1", "vdd", post, active, active + item["finger"])
+        joint = post + 0.5
+        box(builder.cell, "Metal1", min(joint, source), active + 1.0, max(joint, source), active + 1.4)
+        builder.well(min(post, x) - 1.0, active - 1.5, max(post + 1.0, x + width) + 1.0, active + item["finger"] + 1.0)
+    return x, x + width
+
+
+def ring(builder, row, kind, net, margin=1.6):
+    """Guard ring of taps round a row drawn without its own tap."""
+    left, right = row["left"] - margin, row["right"] + margin
+    top = row["top"] + 0.4
+    builder.tap(kind, net, left, right, row["bottom"])
+    builder.tap(kind, net, left, right, top)
+    for x in (left, right - 1.0):
+        builder.post(kind, net, x, row["bottom"] + 1.4, top - 0.4)
+    return left, right, top + 1.0
+
+
+def tail_rows(builder, y):
+    """The pMOS tail with its diode and the two other ibp references, four fingers a side in each row."""
+    per_half = 4
+    sample = unit("xptail", per_half)
+    end = dummy(sample, "vdd")
+    tail = units("xptail", per_half)
+    half = len(tail) // 2
+    rows = []
+    middle = [([unit("xbp", 3)], [unit("xbp", 3)]),
+              ([unit("xs1ref", 3)], [unit("xo3ref", 3)])]
+    pairs = [(tail[2 * i], tail[2 * i + 1]) for i in range(half)]
+    plan = [([a], [b]) for a, b in pairs[:half // 2]] + middle + [([a], [b]) for a, b in pairs[half // 2:]]
+    for left, right in plan:
+        row = builder.row(y, [end] + left, right + [end])
+        rows.append(row)
+        y = row["top"]
+    return rows, y
+
+
+def draw_rows(builder):
+    rows = {}
+    row = builder.row
+    y = 0.0
+
+    # stage-1 common-mode loop, nMOS
+    end = dummy(unit("xs1rep", 1), "vss")
+    rows["s1follow"] = row(y, [end, unit("xs1rep", 1)], [unit("xs1rep", 1), end])
+    end = dummy(unit("xs1f"), "vss")
+    small = dummy(unit("xs1cd", 1), "vss")
+    rows["s1cascode"] = row(rows["s1follow"]["top"], [small] + units("xs1cd", 2) + units("xocs", 1),
+                            units("xocr", 1) + units("xs1c", 2) + [small])
+    wide = dummy(unit("xs1b", 1), "vss")
+    rows["s1mirror"] = row(rows["s1cascode"]["top"], [wide, unit("xs1f")] + units("xs1b", 4),
+                           units("xs1a", 4) + [dummy(unit("xs1f"), "vss"), wide])
+    sense = dummy(unit("xs1r1"), "vss")
+    rows["s1sense"] = row(rows["s1mirror"]["top"], [sense, unit("xs1r1"), unit("xs1s2")],
+                          [unit("xs1s1", gate_side="top"), unit("xs1r2", gate_side="top"), {**sense, "side": "top"}],
+                          over=["vss"], outer=["s1rb", "s1sa"])
+
+    # bias mirrors and the nMOS tail
+    wide = dummy(unit("xntail", 1), "vss")
+    rows["bias"] = row(rows["s1sense"]["top"], [wide] + units("xntail", 2)[:3] + [unit("xbn"), unit("xs1n")],
+                       [unit("xoctail"), unit("xs1fb")] + [unit("xs2tail")] + units("xntail", 2)[:3] + [wide])
+
+    # nMOS input pair in a guard ring, its vcm replica outside
+    a, b = unit("xnp1", 2, "bottom"), unit("xnp2", 2, "top")
+    end = dummy(a, "sn")
+    rows["npair"] = row(rows["bias"]["top"] + 0.6, [end, a, b, b, a], [a, b, b, a, {**end, "side": "top"}],
+                        over=["v1n", "sn", "v1p"], tap=False)
+    left, right, top = ring(builder, rows["npair"], "ptap1", "vss")
+    replica(builder, "xmn", rows["npair"], left - 1.0)
+
+    # pMOS input pair in a well of its own on sp, guard ring of well taps, replica in a vdd well
+    a, b = unit("xpp1", 2, "bottom"), unit("xpp2", 2, "top")
+    end = dummy(a, "sp")
+    y = top + 3.0
+    rows["ppair"] = row(y, [end, a, b, b, a], [a, b, b, a, {**end, "side": "top"}], over=["v1n", "sp", "v1p"], tap=False)
+    left, right, top = ring(builder, rows["ppair"], "ntap1", "sp")
+    builder.well(left - 0.6, y - 0.6, right + 0.6, top + 0.6)
+    replica(builder, "xmp", rows["ppair"], right + 6.0, well=True)
+
+    # pMOS rows in one well
+    y = top + 3.0
+    well_bottom = y - 0.6
+    tail, y = tail_rows(builder, y)
+    rows["tail"] = tail
+    end = dummy(unit("xs1d", 1), "vdd")
+    rows["s1p"] = row(y, [end, unit("xs1d"), unit("xs1m", 2)], [unit("xs1m", 2), unit("xocd"), unit("xocrd"), end])
+    left = mirror_half("xs2ln", 2)
+    end = dummy(left[0], "vdd")
+    rows["loads"] = row(rows["s1p"]["top"], [end] + left, right_of([end] + left), over=["v2n", "vdd", "v2p"])
+    well_top = rows["loads"]["top"] + 0.6
+    builder.well(-builder.extent - 0.6, well_bottom, builder.extent + 0.6, well_top)
+
+    # stage 2 with its pull-downs
+    y = well_top + 2.5
+    left = [unit("xs2kn")] + mirror_half("xs2a", 2)
+    end = dummy(left[1], "vss")
+    rows["stage2"] = row(y, [end] + left, right_of([end] + left), over=["vss", "v2n", "t2", "v2p", "vss"])
+
+    # stage 3, sources in a well of their own, then the sinks
+    y = rows["stage2"]["top"] + 2.5
+    left = mirror_half("xo3pp", 2)
+    end = dummy(left[0], "vdd")
+    rows["stage3"] = row(y, [end] + left, right_of([end] + left), over=["vop", "vdd", "von"])
+    well_top = rows["stage3"]["top"] + 0.6
+    box(builder.cell, "NWell", rows["stage3"]["left"] - 0.6, y - 0.6, rows["stage3"]["right"] + 0.6, well_top)
+
+    y = well_top + 2.5
+    left = mirror_half("xo3np", 2)
+    end = dummy(left[0], "vss")
+    bias = {**unit("xo3b"), "diode": True}
+    rows["sinks"] = row(y, [bias, end] + left, right_of([{**bias, "source": "vss", "drain": "vss", "gate": "vss",
+                                                             "name": "dummy"}, end] + left),
+                        over=["vss", "vop", "g3b", "von", "vss"])
+    x = next(x for item, x in rows["sinks"]["placed"] if item["name"] == "xo3b")
+    diode_gate(builder, rows["sinks"], bias, x)
+    return rows, rows["sinks"]["top"]
+
+
+# passives, mirrored about the axis
+
+def pad_stack(builder, bottom, top, x, y):
+    stack(builder.cell, bottom, top, x, y)
+
+
+def resistor_heads(cell):
+    layout = cell.layout()
+    heads = []
+    for shape in cell.begin_shapes_rec(layout.layer(8, 0)):
+        pass
+    shapes = cell.begin_shapes_rec(layout.layer(8, 0))
+    while not shapes.at_end():
+        heads.append(shapes.shape().dbbox().transformed(shapes.dtrans()))
+        shapes.next()
+    return sorted(((b.center().x, b.bottom, b.top) for b in heads))
+
+
+def draw_bias_band(builder, y0):
+    """Coupling capacitors of the sink gates, their bias resistors and the stage-1 loop's capacitor."""
     cell = builder.cell
-    nets = ["sop", "z1p", "v1n", "ocm", "son", "z1n", "v1p", "s1x", "vss"]
-    track = {net: y0 + 0.6 + LONG_PITCH * index for index, net in enumerate(nets)}
-    right = {}
-    body = track[nets[-1]] + 1.4
+    levels = {"g3b": y0 + 0.8, "g3p": y0 + 1.6, "v2n": y0 + 2.4}
+    body = y0 + 4.5
+    nets, model, sizes = DEVICES["xro3p"]
+    resistor = builder.pcell(model, w=um(sizes["w"]), l=um(sizes["l"]), b=str(sizes["b"]))
+    loop = DEVICES["xcs1x"][2]
+    loop_cap = builder.pcell("cmim", w=um(loop["w"]), l=um(loop["l"]))
+    coupling = DEVICES["xcc3p"][2]
+    coupling_cap = builder.pcell("cmim", w=um(coupling["w"]), l=um(coupling["l"]))
 
-    # output common-mode sense, one chain sop rsp ocm rsn son of 100 unit segments
-    segment = builder.pcell("rppd", w=um(0.5), l=um(SENSE_SEGMENT), b="0")
-    pitch = 1.4
-    count = 4 * SENSE_SEGMENTS
-    for index in range(count):
-        place(cell, segment, ROW_START + pitch * index, body)
-    for index in range(count - 1):
-        x = ROW_START + pitch * index
-        y = body + SENSE_SEGMENT + 0.13 if index % 2 == 0 else body - 0.43
-        box(cell, "Metal1", x + 0.02, y, x + pitch + 0.48, y + 0.3)
-    middle = ROW_START + pitch * (2 * SENSE_SEGMENTS - 0.5) + 0.25
-    right["sop"] = jog(builder, "sop", ROW_START + 0.25, body - 0.13, track["sop"])
-    right["ocm"] = jog(builder, "ocm", middle, body - 0.13, track["ocm"])
-    right["son"] = jog(builder, "son", ROW_START + pitch * (count - 1) + 0.25, body - 0.13, track["son"])
+    # loop capacitor over the channel: its vss plate shields the trunks below
+    size = loop["w"]
+    place(cell, loop_cap, -size / 2, body + 2.0)
+    top = body + 2.0 + size
+    lead = size / 2 - 6.0
+    box(cell, "TopMetal1", -lead - 1.0, top - 2.0, -lead + 1.0, top + 4.0)
+    stack(cell, "Metal2", "TopMetal1", -lead, top + 3.0)
+    builder.track("s1x", top + 3.0, -lead - 0.5, lead + 0.5)
+    box(cell, "TopMetal1", lead - 1.0, top - 2.0, lead + 1.0, top + 4.0)
+    stack(cell, "Metal2", "TopMetal1", lead, top + 3.0)
+    for x in (-lead, lead):
+        box(cell, "Metal5", x - 1.0, levels["g3b"] - 0.5, x + 1.0, body + 2.0)
+    builder.track("vss", y0 - 0.2, -lead - 1.0, lead + 1.0)
+    for x in (-lead, lead):
+        stack(cell, "Metal2", "Metal5", x, y0 - 0.2)
+        box(cell, "Metal5", x - 1.0, y0 - 0.7, x + 1.0, body + 2.0)
+    outer = size / 2 + 4.0
 
-    # nulling resistors
-    x = ROW_START + pitch * count + 3.0
-    nulling = builder.pcell("rppd", w=um(1.0), l=um(5.0), b="0")
-    for low, high in (("z1p", "v1n"), ("z1n", "v1p")):
-        place(cell, nulling, x, body)
-        right[low] = jog(builder, low, x + 0.5, body - 0.13, track[low])
-        box(cell, "Metal1", x + 0.02, body + 5.13, x + 1.7, body + 5.43)
-        right[high] = jog(builder, high, x + 1.6, body + 5.43, track[high])
-        x += 4.0
+    for sign in (-1, 1):
+        suffix = "p" if sign < 0 else "n"
+        g3, v2 = swap("g3p") if sign > 0 else "g3p", swap("v2n") if sign > 0 else "v2n"
 
-    # sense capacitors across the resistors
-    x += 3.0
-    unit = builder.pcell("cmim", w=um(11.5), l=um(11.5))
-    for top, bottom in (("sop", "ocm"), ("son", "ocm")):
-        place(cell, unit, x, body + 2.0)
-        box(cell, "TopMetal1", x + 1.0, track[top] - 0.82, x + 3.0, body + 4.0)
-        stack(cell, "Metal2", "TopMetal1", x + 2.0, track[top])
-        box(cell, "Metal5", x + 7.5, track[bottom] - 0.3, x + 8.5, body + 2.0)
-        stack(cell, "Metal2", "Metal5", x + 8.0, track[bottom])
-        right[top] = max(right[top], x + 2.0)
-        right[bottom] = max(right[bottom], x + 8.0)
-        x += 16.0
+        # coupling capacitor: top plate v2, bottom plate the sink gate
+        side = coupling["w"]
+        x = sign * (outer + side / 2) - side / 2
+        place(cell, coupling_cap, x, body + 2.0)
+        top_x = x + side / 2 - sign * 6.0
+        bottom_x = x + side / 2 + sign * 6.0
+        box(cell, "TopMetal1", top_x - 1.0, levels["v2n"] - 1.0, top_x + 1.0, body + 4.0)
+        stack(cell, "Metal2", "TopMetal1", top_x, levels["v2n"])
+        box(cell, "Metal5", bottom_x - 0.5, levels["g3p"] - 0.3, bottom_x + 0.5, body + 2.0)
+        stack(cell, "Metal2", "Metal5", bottom_x, levels["g3p"])
 
-    # compensation of the tail diode loop
-    x += 3.0
-    place(cell, builder.pcell("cmim", w=um(41.0), l=um(41.0)), x, body + 2.0)
-    box(cell, "TopMetal1", x + 1.0, track["s1x"] - 0.82, x + 3.0, body + 4.0)
-    stack(cell, "Metal2", "TopMetal1", x + 2.0, track["s1x"])
-    box(cell, "Metal5", x + 7.5, track["vss"] - 0.3, x + 8.5, body + 2.0)
-    stack(cell, "Metal2", "Metal5", x + 8.0, track["vss"])
-    right["s1x"] = x + 2.0
-    right["vss"] = x + 8.0
+        # bias resistor, mirrored on the right
+        rx = sign * (outer + side + 4.0)
+        if sign < 0:
+            place(cell, resistor, rx - resistor.dbbox().width() - resistor.dbbox().left, body)
+        else:
+            place(cell, resistor, rx + resistor.dbbox().width() + resistor.dbbox().left, body, rotation=180, mirror=True)
+        heads = sorted(((box_.center().x, box_.bottom) for box_ in unique_heads(resistor)))
+        placed = []
+        for hx, hy in heads:
+            gx = rx - resistor.dbbox().width() - resistor.dbbox().left + hx if sign < 0 else \
+                rx + resistor.dbbox().width() + resistor.dbbox().left - hx
+            placed.append((gx, body + hy))
+        placed.sort(key=lambda point: abs(point[0]))
+        inner, outer_head = placed
+        for (hx, hy), net in ((inner, g3), (outer_head, "g3b")):
+            level = levels["g3p" if net == g3 else "g3b"]
+            box(cell, "Metal1", hx - 0.15, level - 0.2, hx + 0.15, hy + 0.1)
+            via(cell, "Metal1", "Metal2", hx, level)
+        far = outer_head[0]
+        builder.track(g3, levels["g3p"], min(far, sign * 0.3), max(far, sign * 0.3))
+        builder.track("g3b", levels["g3b"], min(far, sign * 0.3), max(far, sign * 0.3))
+        builder.track(v2, levels["v2n"], min(top_x, sign * 0.3) - (0.3 if sign < 0 else 0),
+                      max(top_x, sign * 0.3) + (0.3 if sign > 0 else 0))
+        builder.widen(far + sign * 2.0)
+    return max(body + resistor.dbbox().top, top + 4.0) + 1.0
 
-    for net in nets:
-        builder.router.branch(net, track[net], right[net])
-    return body + SENSE_SEGMENT + 1.0
+
+def unique_heads(pcell):
+    layout = pcell.layout()
+    found = []
+    shapes = pcell.begin_shapes_rec(layout.layer(8, 0))
+    while not shapes.at_end():
+        item = shapes.shape().dbbox().transformed(shapes.dtrans())
+        if item not in found:
+            found.append(item)
+        shapes.next()
+    return found
 
 
-def draw_capacitors(builder, y0):
-    """Cm1 and Cm2 of both sides as 14 equal units, p side above n side."""
+MILLER = [["P", "N", "N", "P", "P", "N"], ["N", "P", "P", "N", "N", "P"]]
+
+
+def draw_miller(builder, y0):
+    """Cm1 in two rows about a common centre, Cm2 in a third row; each unit's plates go to Metal4 buses."""
     cell = builder.cell
-    router = builder.router
-    unit = builder.pcell("cmim", w=um(CAP_UNIT), l=um(CAP_UNIT))
-    pitch = 40.0
-    low = y0 + 5.0
-    gap = low + CAP_UNIT
-    high = gap + 8.0
-    columns = [ROW_START + 2.0 + pitch * index for index in range(7)]
+    unit_cap = builder.pcell("cmim", w=um(CAP_UNIT), l=um(CAP_UNIT))
+    pitch = CAP_UNIT + 3.5
+    count = sum(1 for name in DEVICES if name.startswith("xcm1p_"))
+    if count != 6:
+        raise RuntimeError(f"the Miller array is drawn for six Cm1 units a side, the schematic has {count}")
+    columns = len(MILLER[0])
+    first = builder.half + 1.0
+    xs = [-(first + pitch * (columns // 2 - 1 - c)) - CAP_UNIT for c in range(columns // 2)]
+    xs += [-x - CAP_UNIT for x in reversed(xs)]
 
-    lines = {"z1n": gap + 1.6, "v2p": gap + 3.2, "v2n": gap + 4.8, "z1p": gap + 6.4}
-    for column, x in enumerate(columns):
-        place(cell, unit, x, low)
-        place(cell, unit, x, high)
+    def buses(y, nets):
+        """Metal4 buses from y upwards, order as given; split nets run on their own half only."""
+        level = {}
+        for index, net in enumerate(nets):
+            level[net] = y + 1.2 * index
+        return level
+
+    band_a = ["vss", "von", "z1n", "v1p|v1n", "z1p", "vop", "vss"]
+    band_b = ["vss", "vop", "z1p", "v2p|v2n", "z1n", "von", "vss"]
+    low = buses(y0 + 0.6, [net for net in band_a])
+    row0 = y0 + 0.6 + 1.2 * len(band_a) + 2.0
+    row1 = row0 + CAP_UNIT + 3.0
+    high = buses(row1 + CAP_UNIT + 2.6, band_b)
+    row2 = row1 + CAP_UNIT + 2.6 + 1.2 * len(band_b) + 2.0
+
+    def draw_bus(level, nets):
+        for index, net in enumerate(nets):
+            y = list(level.values())[index] if False else None
+        for net, y in level.items():
+            if "|" in net:
+                left, right = net.split("|")
+                builder.track(right, y, xs[0] - 8.0, -0.3, "Metal4")
+                builder.track(left, y, 0.3, xs[-1] + CAP_UNIT + 8.0, "Metal4")
+            else:
+                builder.track(net, y, xs[0] - 8.0, xs[-1] + CAP_UNIT + 8.0, "Metal4")
+
+    # vss appears twice in a band, at both ends
+    def levels(y, nets):
+        found = []
+        for index, net in enumerate(nets):
+            found.append((net, y + 1.2 * index))
+        return found
+
+    for y, nets in ((y0 + 0.6, band_a), (row1 + CAP_UNIT + 2.6, band_b)):
+        for net, level in levels(y, nets):
+            if "|" in net:
+                right_net, left_net = net.split("|")
+                builder.track(left_net, level, xs[0] - 8.0, -0.3, "Metal4")
+                builder.track(right_net, level, 0.3, xs[-1] + CAP_UNIT + 8.0, "Metal4")
+            else:
+                builder.track(net, level, xs[0] - 8.0, xs[-1] + CAP_UNIT + 8.0, "Metal4")
+    bus_a = dict(levels(y0 + 0.6, band_a))
+    bus_b = dict(levels(row1 + CAP_UNIT + 2.6, band_b))
+
+    def hook(x, y_edge, target, metal, down):
+        """Lead from a plate edge to a bus: TopMetal1 for top plates, Metal5 for bottom plates."""
+        half = 1.0 if metal == "TopMetal1" else 0.5
+        low, high = (target - 0.4, y_edge) if down else (y_edge, target + 0.4)
+        box(cell, metal, x - half, low, x + half, high)
+        stack(cell, "Metal4", metal, x, target)
+
+    for r, (y, pattern) in enumerate(((row0, MILLER[0]), (row1, MILLER[1]))):
+        for c, letter in enumerate(pattern):
+            x = xs[c]
+            place(cell, unit_cap, x, y)
+            middle = x + CAP_UNIT / 2
+            top_net, bottom_net = ("vop", "z1p") if letter == "P" else ("von", "z1n")
+            bus = bus_a if r == 0 else bus_b
+            down = r == 0
+            edge = y if down else y + CAP_UNIT
+            hook(middle - 8.0, edge - 0.02 if down else edge + 0.02, bus[top_net], "TopMetal1", down)
+            hook(middle + 8.0, edge - 0.6 if down else edge + 0.6, bus[bottom_net], "Metal5", down)
+
+    # Cm2 beside the channel in the third row, plates down to the upper band
+    for c, (top_net, bottom_net) in ((columns // 2 - 1, ("vop", "v2n")), (columns // 2, ("von", "v2p"))):
+        x = xs[c]
+        place(cell, unit_cap, x, row2)
         middle = x + CAP_UNIT / 2
-        n_net = "v2p" if column == 0 else "z1n"
-        p_net = "v2n" if column == 0 else "z1p"
-        box(cell, "Metal5", middle - 0.5, gap, middle + 0.5, lines[n_net] + 0.3)
-        box(cell, "Metal5", middle - 0.5, lines[p_net] - 0.3, middle + 0.5, high)
-        via(cell, "Metal4", "Metal5", middle, lines[n_net])
-        via(cell, "Metal4", "Metal5", middle, lines[p_net])
-        box(cell, "TopMetal1", middle - 2.0, high + CAP_UNIT - 1.5, middle + 2.0, high + CAP_UNIT + 3.0)
-        box(cell, "TopMetal1", middle - 2.0, low - 3.0, middle + 2.0, low + 1.5)
-    for net, y in lines.items():
-        far = columns[0] if net.startswith("v2") else columns[-1]
-        x = router.trunk(net)
-        box(cell, "Metal4", x - 0.2, y - 0.2, far + CAP_UNIT / 2 + 0.5, y + 0.2)
+        sign = -1 if c < columns // 2 else 1
+        hook(middle - sign * 14.0, row2 - 0.02, bus_b[top_net], "TopMetal1", True)
+        hook(middle + sign * 14.0, row2 - 0.6, bus_b["v2p|v2n"], "Metal5", True)
+
+    # nulling resistors beyond the ends of the lower band; Metal3 drops cross the buses to their own
+    nets, model, sizes = DEVICES["xrz1p"]
+    nulling = builder.pcell(model, w=um(sizes["w"]), l=um(sizes["l"]), b="0")
+    heads = sorted((b.center().y, b.center().x) for b in unique_heads(nulling))
+    (y_low, hx), (y_high, _) = heads
+    reach = xs[-1] + CAP_UNIT + 8.0
+    for sign, z1, v1 in ((-1, "z1p", "v1n"), (1, "z1n", "v1p")):
+        x = sign * (reach + 4.0)
+        rx = x - hx
+        place(cell, nulling, rx, row0)
+        low = bus_a[z1]
+        stack(cell, "Metal1", "Metal3", x, row0 + y_low)
+        box(cell, "Metal3", x - 0.15, low - 0.3, x + 0.15, row0 + y_low + 0.3)
+        via(cell, "Metal3", "Metal4", x, low)
+        jog = x + sign * 1.5
+        via(cell, "Metal1", "Metal2", x, row0 + y_high)
+        box(cell, "Metal2", min(x, jog) - 0.15, row0 + y_high - 0.15, max(x, jog) + 0.15, row0 + y_high + 0.15)
+        via(cell, "Metal2", "Metal3", jog, row0 + y_high)
+        level = bus_a["v1p|v1n"]
+        box(cell, "Metal3", jog - 0.15, level - 0.3, jog + 0.15, row0 + y_high + 0.3)
+        via(cell, "Metal3", "Metal4", jog, level)
+        box(cell, "Metal4", min(x, sign * reach) - 0.3, low - 0.3, max(x, sign * reach) + 0.3, low + 0.3)
+        box(cell, "Metal4", min(jog, sign * reach) - 0.3, level - 0.3, max(jog, sign * reach) + 0.3, level + 0.3)
+        builder.widen(jog + sign * 2.0)
+    return row2 + CAP_UNIT + 1.0
+
+
+def draw_sense(builder, y0):
+    """Output common-mode sense: each side's chain runs from its output in the outer end to ocm at the channel."""
+    cell = builder.cell
+    names = sorted((name for name in DEVICES if re.fullmatch(r"xrsp[12]_[0-9]+", name)),
+                   key=lambda name: (name[4], int(name.split("_")[1])))
+    nets, model, sizes = DEVICES[names[0]]
+    segment = builder.pcell(model, w=um(sizes["w"]), l=um(sizes["l"]), b="0")
+    length = sizes["l"]
+    count = len(names)
+    pitch = 1.4
+    levels = {"vss": y0 + 0.4, "sop": y0 + 1.2, "ocm": y0 + 2.0}
+    body = y0 + 3.4
+    sense = DEVICES["xcsp"][2]
+    cap = builder.pcell("cmim", w=um(sense["w"]), l=um(sense["l"]))
+    start = builder.half + 1.0
+    for sign, out in ((-1, "sop"), (1, "son")):
+        xs = [sign * (start + pitch * (count - 1 - index)) for index in range(count)]
+        if sign > 0:
+            xs = [x for x in xs]
+        for x in xs:
+            place(cell, segment, x - 0.25, body)
+        for index in range(count - 1):
+            a, b = sorted((xs[index], xs[index + 1]))
+            y = body + length + 0.13 if index % 2 == 0 else body - 0.43
+            box(cell, "Metal1", a - 0.23, y, b + 0.23, y + 0.3)
+        heads = {out: xs[0], "ocm": xs[-1]}
+        for net, x in heads.items():
+            level = levels["sop" if net == out else "ocm"]
+            box(cell, "Metal1", x - 0.23, level - 0.2, x + 0.23, body - 0.13)
+            via(cell, "Metal1", "Metal2", x, level)
+
+        # sense capacitor beyond the outer end
+        side = sense["w"]
+        cx = xs[0] + sign * 4.0 + (0 if sign > 0 else -side)
+        place(cell, cap, cx, body + 2.0)
+        top_x = cx + side / 2 - sign * 3.0
+        bottom_x = cx + side / 2 + sign * 3.0
+        box(cell, "TopMetal1", top_x - 1.0, levels["sop"] - 1.0, top_x + 1.0, body + 4.0)
+        stack(cell, "Metal2", "TopMetal1", top_x, levels["sop"])
+        box(cell, "Metal5", bottom_x - 0.5, levels["ocm"] - 0.3, bottom_x + 0.5, body + 2.0)
+        stack(cell, "Metal2", "Metal5", bottom_x, levels["ocm"])
+        far = bottom_x + sign * 1.0
+        builder.track(out, levels["sop"], min(xs[0], top_x) - 0.3, max(xs[0], top_x) + 0.3)
+        builder.track("ocm", levels["ocm"], min(far, sign * 0.3), max(far, sign * 0.3))
+        builder.widen(cx + (side if sign > 0 else 0) + sign * 2.0)
+    return body + length + 1.5
+
+
+# channel on the axis and rails at the outline
+
+PORTS = ["vdd", "vss", "vip", "vin", "vop", "von", "vcm", "vwin", "ibn", "ibp", "cmo1", "cmi1",
+         "sop", "son", "rep_p", "rep_n"]
+BELOW = ["ibn", "ibp", "vcm", "vwin", "rep_n", "rep_p"]   # pins on the lower edge, to the blocks below
+GROUPS = [("ibn",), ("v1n", "v1p"), ("ibp",), ("vip", "vin"), ("sn",), ("sp",), ("v2n", "v2p"), ("t2",),
+          ("vop", "von"), ("z1p", "z1n"), ("g3p", "g3n"), ("g3b",), ("vcm",), ("vwin",), ("cmd",), ("cmr",), ("tc",), ("ocm",),
+          ("cmo1",), ("cmi1",), ("s1x",), ("s1d",), ("s1q",), ("s1g",), ("s1nd",), ("s1ca",), ("s1sa",), ("s1rb",)]
+
+
+def route(builder, bottom, top):
+    cell = builder.cell
+    spans = {}
+    for net, y, x1, x2, metal in builder.tracks:
+        if net in RAILS:
+            continue
+        spans.setdefault(net, set()).add(round(y, 3))
+    for net in BELOW:
+        spans.setdefault(net, set()).add(bottom)
+    trunk_nets = {net for net, levels in spans.items() if len(levels) > 1}
+    trunk_nets -= {"rep_n", "rep_p"}
+
+    known = {net for group in GROUPS for net in group}
+    missing = trunk_nets - known
+    if missing:
+        raise RuntimeError(f"no channel slot planned for {sorted(missing)}")
+
+    # slots from the axis outwards; trunks whose spans do not meet share a slot
+    slots = []
+    trunks = {}
+    for group in GROUPS:
+        nets = [net for net in group if net in trunk_nets]
+        if not nets:
+            continue
+        low = min(min(spans[net]) for net in nets) - 0.4
+        high = max(max(spans[net]) for net in nets) + 0.4
+        for index, used in enumerate(slots + [[]]):
+            if all(high + 1.0 < a or low - 1.0 > b for a, b in used):
+                break
+        if index == len(slots):
+            slots.append([])
+        slots[index].append((low, high))
+        offset = 0.6 + CHANNEL_PITCH * index
+        for net in nets:
+            where = side(net)
+            xs = [-offset] if where == "left" else [offset] if where == "right" else [-offset, offset]
+            trunks[net] = (xs, low, high)
+    if 0.6 + CHANNEL_PITCH * len(slots) > builder.half - 0.6:
+        raise RuntimeError(f"{len(slots)} channel slots do not fit a channel of {2 * builder.half} um")
+
+    for net, (xs, low, high) in trunks.items():
+        for x in xs:
+            box(cell, "Metal3", x - 0.15, low, x + 0.15, high)
+    for net, y, x1, x2, metal in builder.tracks:
+        if net in trunks:
+            for x in trunks[net][0]:
+                if x1 - 1e-6 <= x <= x2 + 1e-6:
+                    if metal == "Metal2":
+                        via(cell, "Metal2", "Metal3", x, y)
+                    else:
+                        via(cell, "Metal3", "Metal4", x, y)
+
+    # outline: replica trunks, then vss and vdd rails, on both sides
+    edge = builder.extent + 1.0
+    outline = {"rep": edge + 0.5, "vss": edge + 2.5, "vdd": edge + 5.5}
+    for sign in (-1, 1):
+        for net in RAILS:
+            x = sign * outline[net]
+            box(cell, "Metal3", x - 1.0, bottom, x + 1.0, top)
+    for net, y, x1, x2, metal in builder.tracks:
+        if net not in RAILS:
+            continue
+        far = outline[net] + 0.8
+        if metal == "Metal2":
+            box(cell, "Metal2", -far, y - 0.1, far, y + 0.1)
+            for sign in (-1, 1):
+                via(cell, "Metal2", "Metal3", sign * outline[net], y, columns=3)
+        else:
+            box(cell, "Metal4", -far, y - 0.3, far, y + 0.3)
+            for sign in (-1, 1):
+                via(cell, "Metal3", "Metal4", sign * outline[net], y, columns=3)
+    reach = {}
+    for net, y, x, left in builder.sides:
+        sign = -1 if left else 1
+        target = outline["rep"] if net.startswith("rep") else outline[net] + 0.8
+        box(cell, "Metal2", min(x, sign * target), y - 0.1, max(x, sign * target), y + 0.1)
+        if net.startswith("rep"):
+            via(cell, "Metal2", "Metal3", sign * target, y)
+            reach[net] = (sign * target, y)
+        else:
+            via(cell, "Metal2", "Metal3", sign * outline[net], y, columns=3)
+
+    # pins: the joins to the blocks below leave on Metal4 to the left of the outline
+    pins = {}
+    for net in RAILS:
+        x = -outline[net]
+        pins[net] = ("Metal3", db.DBox(x - 1.0, bottom, x + 1.0, bottom + 2.0))
+    for index, net in enumerate(BELOW):
+        y = bottom + 0.8 + 1.2 * index
+        if net in reach:
+            x, high = reach[net]
+            box(cell, "Metal3", x - 0.15, y - 0.3, x + 0.15, high + 0.3)
+        else:
+            x = trunks[net][0][0]
+            box(cell, "Metal3", x - 0.15, y - 0.3, x + 0.15, trunks[net][2])
         via(cell, "Metal3", "Metal4", x, y)
-        router.reach(net, y)
+        column = -(outline["vdd"] + 2.5 + CHANNEL_PITCH * index)
+        box(cell, "Metal4", column - 0.3, y - 0.3, x + 0.3, y + 0.3)
+        via(cell, "Metal3", "Metal4", column, y)
+        box(cell, "Metal3", column - 0.15, bottom - 0.0, column + 0.15, y + 0.3)
+        pins[net] = ("Metal3", db.DBox(column - 0.15, bottom, column + 0.15, bottom + 0.5))
+    for net in PORTS:
+        if net in pins:
+            continue
+        if net in trunks:
+            x = trunks[net][0][0]
+            low = trunks[net][1]
+            pins[net] = ("Metal3", db.DBox(x - 0.15, low, x + 0.15, low + 0.5))
+            continue
+        net_, y, x1, x2, metal = next(track for track in builder.tracks if track[0] == net)
+        pins[net] = (metal, db.DBox(x1, y - 0.1, x1 + 0.5, y + 0.1))
+    return pins
 
-    end = columns[-1] + CAP_UNIT / 2 + 2.0
-    # the kit's top plate overhangs the MIM, so the buses keep 2 um from it
-    for net, y in (("vop", high + CAP_UNIT + 3.0), ("von", low - 3.0)):
-        x = router.trunk(net)
-        box(cell, "TopMetal1", x - 0.82, y - 1.0, end, y + 1.0)
-        stack(cell, "Metal3", "TopMetal1", x, y)
-        router.reach(net, y)
-    return high + CAP_UNIT + 5.0
 
-
-def draw(layout):
+def draw(layout, channel=34.0):
     cell = layout.create_cell("necora_ota")
-    builder = Builder(layout, cell)
-
-    # devices, the stage-1 loop last
-    rows = draw_transistors(builder)
-    top = draw_stage1_loop(builder, rows)
-    well_bottom, well_top = rows["pmos_well"]
-    right = max(entry["right"] for name, entry in rows.items()
-                if isinstance(entry, dict) and entry["active"] > well_bottom and entry["active"] < well_top)
-    builder.well(ROW_START - 1.0, well_bottom, right + 0.5, well_top)
-
-    # passives above the devices
-    top = draw_resistors(builder, top + 1.0)
-    top = draw_capacitors(builder, top)
-
-    pins = builder.router.finish(0.0, top)
-    if builder.router.next > ROW_START - 2.0:
-        raise RuntimeError("the trunks run into the rows")
+    builder = Builder(layout, cell, channel)
+    bottom = -1.2 * len(BELOW) - 1.0
+    rows, y = draw_rows(builder)
+    y = draw_bias_band(builder, y + 1.5)
+    y = draw_miller(builder, y + 1.0)
+    y = draw_sense(builder, y + 1.0)
+    global LAST
+    LAST = builder
+    pins = route(builder, bottom, y)
     return cell, pins
 
 
@@ -451,5 +915,6 @@ if __name__ == "__main__":
     cell, pins = draw(layout)
     for net, (metal, rect) in pins.items():
         label(cell, metal, net, rect.center().x, rect.center().y)
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    write(cell, os.path.join(root, "build", "gds", "necora_ota.gds"))
+    write(cell, os.path.join(ROOT, "build", "gds", "necora_ota.gds"))
+    outline = cell.dbbox()
+    print(f"necora_ota {outline.width():.1f} x {outline.height():.1f} um")
