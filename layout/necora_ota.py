@@ -226,11 +226,10 @@ class Builder:
         if thinnest < 1.0:
             levels = [active + thinnest / 2]
         else:
-            levels = []
-            y = active + 0.35
-            while y <= active + thinnest - 0.35 + 1e-9:
-                levels.append(y)
-                y += TRACK_PITCH
+            # levels centred on the fingers, so that the lowest and highest keep equal margins
+            count = int((thinnest - 0.7) / TRACK_PITCH + 1e-9) + 1
+            first = active + (thinnest - (count - 1) * TRACK_PITCH) / 2
+            levels = [first + TRACK_PITCH * index for index in range(count)]
         if len(channels) > len(levels):
             if top_gates:
                 raise RuntimeError(f"{len(channels)} tracks on {thinnest} um fingers")
@@ -251,7 +250,9 @@ class Builder:
         highest = max([top_active + 1.2 - GATE_PITCH] + [y for (net, where), y in gate_y.items() if where == "top"])
         for index, net in enumerate(outer):
             track_y.setdefault(net, []).extend([lowest - GATE_PITCH * (index + 1), highest + GATE_PITCH * (index + 1)])
-        top = max([top_active] + [y for ys in track_y.values() for y in ys] + [y for y in gate_y.values()]) + 0.6
+        # the tap above a row gated from both sides sits as far from the top track as the lower tap from the bottom one
+        top = max([top_active] + [y for ys in track_y.values() for y in ys] + [y for y in gate_y.values()])
+        top += 0.8 if top_gates else 0.6
 
         # place
         def width(items):
@@ -326,7 +327,7 @@ class Builder:
             # a row gated from both sides gets a tap on both sides, so that its mirror nets see the same shield
             if top_gates:
                 self.tap(tap_kind, tap or ("vdd" if kind == "pmos" else "vss"), x1, x2, top)
-                top += 1.0
+                top += 1.4
         self.widen(x1)
         self.widen(x2)
         return {"bottom": y0, "active": active, "top": top, "left": x1, "right": x2, "placed": placed,
@@ -336,8 +337,6 @@ class Builder:
         half = 0.1 if metal == "Metal2" else 0.3
         box(self.cell, metal, x1, y - half, x2, y + half)
         self.tracks.append((net, y, x1, x2, metal))
-        if os.environ.get("NECORA_TRACE"):
-            label(self.cell, metal, net, (x1 + x2) / 2, y)
 
     def well(self, x1, y1, x2, y2):
         box(self.cell, "NWell", x1, y1, x2, y2)
@@ -399,7 +398,7 @@ def replica(builder, name, row, outside, well=False):
 def ring(builder, row, kind, net, margin=1.6):
     """Guard ring of taps round a row drawn without its own tap."""
     left, right = row["left"] - margin, row["right"] + margin
-    top = row["top"] + 0.4
+    top = row["top"]
     builder.tap(kind, net, left, right, row["bottom"])
     builder.tap(kind, net, left, right, top)
     for x in (left, right - 1.0):
@@ -433,7 +432,10 @@ def draw_rows(builder):
 
     # stage-1 common-mode loop, nMOS
     end = dummy(unit("xs1rep", 1), "vss")
-    rows["s1follow"] = row(y, [end, unit("xs1rep", 1)], [unit("xs1rep", 1), end])
+    bias = {**unit("xo3b"), "diode": True}
+    rows["s1follow"] = row(y, [end, bias, unit("xs1rep", 1)], [unit("xs1rep", 1), end])
+    x = next(x for item, x in rows["s1follow"]["placed"] if item["name"] == "xo3b")
+    diode_gate(builder, rows["s1follow"], bias, x)
     end = dummy(unit("xs1f"), "vss")
     small = dummy(unit("xs1cd", 1), "vss")
     rows["s1cascode"] = row(rows["s1follow"]["top"], [small] + units("xs1cd", 2) + units("xocs", 1),
@@ -498,32 +500,11 @@ def draw_rows(builder):
     y = well_top + 2.5
     left = mirror_half("xo3np", 2)
     end = dummy(left[0], "vss")
-    bias = {**unit("xo3b"), "diode": True}
-    rows["sinks"] = row(y, [bias, end] + left, right_of([{**bias, "source": "vss", "drain": "vss", "gate": "vss",
-                                                             "name": "dummy"}, end] + left),
-                        over=["vss", "vop", "g3b", "von", "vss"])
-    x = next(x for item, x in rows["sinks"]["placed"] if item["name"] == "xo3b")
-    diode_gate(builder, rows["sinks"], bias, x)
+    rows["sinks"] = row(y, [end] + left, right_of([end] + left), over=["vop", "vss", "von"])
     return rows, rows["sinks"]["top"]
 
 
 # passives, mirrored about the axis
-
-def pad_stack(builder, bottom, top, x, y):
-    stack(builder.cell, bottom, top, x, y)
-
-
-def resistor_heads(cell):
-    layout = cell.layout()
-    heads = []
-    for shape in cell.begin_shapes_rec(layout.layer(8, 0)):
-        pass
-    shapes = cell.begin_shapes_rec(layout.layer(8, 0))
-    while not shapes.at_end():
-        heads.append(shapes.shape().dbbox().transformed(shapes.dtrans()))
-        shapes.next()
-    return sorted(((b.center().x, b.bottom, b.top) for b in heads))
-
 
 def draw_bias_band(builder, y0):
     """Coupling capacitors of the sink gates, their bias resistors and the stage-1 loop's capacitor."""
@@ -609,7 +590,14 @@ def unique_heads(pcell):
     return found
 
 
-MILLER = [["P", "N", "N", "P", "P", "N"], ["N", "P", "P", "N", "N", "P"]]
+def miller_rows(count):
+    """Two rows of count columns; the second row is the first with sides exchanged, so both sides share
+    one centre, and each row is its own mirror image with sides exchanged."""
+    if count % 2:
+        raise RuntimeError(f"{count} Cm1 units a side do not fill two rows mirrored about the channel")
+    half = ["P" if index % 2 == 0 else "N" for index in range(count // 2)]
+    first = half + ["N" if letter == "P" else "P" for letter in reversed(half)]
+    return [first, ["N" if letter == "P" else "P" for letter in first]]
 
 
 def draw_miller(builder, y0):
@@ -617,39 +605,21 @@ def draw_miller(builder, y0):
     cell = builder.cell
     unit_cap = builder.pcell("cmim", w=um(CAP_UNIT), l=um(CAP_UNIT))
     pitch = CAP_UNIT + 3.5
-    count = sum(1 for name in DEVICES if name.startswith("xcm1p_"))
-    if count != 6:
-        raise RuntimeError(f"the Miller array is drawn for six Cm1 units a side, the schematic has {count}")
-    columns = len(MILLER[0])
+    pattern = miller_rows(sum(1 for name in DEVICES if re.fullmatch(r"xcm1p(_[0-9]+)?", name)))
+    second = sorted(name for name in DEVICES if re.fullmatch(r"xcm2p(_[0-9]+)?", name))
+    columns = len(pattern[0])
+    if len(second) > columns // 2:
+        raise RuntimeError(f"{len(second)} Cm2 units a side do not fit the third row")
     first = builder.half + 1.0
     xs = [-(first + pitch * (columns // 2 - 1 - c)) - CAP_UNIT for c in range(columns // 2)]
     xs += [-x - CAP_UNIT for x in reversed(xs)]
 
-    def buses(y, nets):
-        """Metal4 buses from y upwards, order as given; split nets run on their own half only."""
-        level = {}
-        for index, net in enumerate(nets):
-            level[net] = y + 1.2 * index
-        return level
-
     band_a = ["vss", "von", "z1n", "v1p|v1n", "z1p", "vop", "vss"]
-    band_b = ["vss", "vop", "z1p", "v2p|v2n", "z1n", "von", "vss"]
-    low = buses(y0 + 0.6, [net for net in band_a])
+    # the same order in both bands, which face the plates from opposite sides
+    band_b = ["vss", "von", "z1n", "v2p|v2n", "z1p", "vop", "vss"]
     row0 = y0 + 0.6 + 1.2 * len(band_a) + 2.0
     row1 = row0 + CAP_UNIT + 3.0
-    high = buses(row1 + CAP_UNIT + 2.6, band_b)
     row2 = row1 + CAP_UNIT + 2.6 + 1.2 * len(band_b) + 2.0
-
-    def draw_bus(level, nets):
-        for index, net in enumerate(nets):
-            y = list(level.values())[index] if False else None
-        for net, y in level.items():
-            if "|" in net:
-                left, right = net.split("|")
-                builder.track(right, y, xs[0] - 8.0, -0.3, "Metal4")
-                builder.track(left, y, 0.3, xs[-1] + CAP_UNIT + 8.0, "Metal4")
-            else:
-                builder.track(net, y, xs[0] - 8.0, xs[-1] + CAP_UNIT + 8.0, "Metal4")
 
     # vss appears twice in a band, at both ends
     def levels(y, nets):
@@ -676,8 +646,8 @@ def draw_miller(builder, y0):
         box(cell, metal, x - half, low, x + half, high)
         stack(cell, "Metal4", metal, x, target)
 
-    for r, (y, pattern) in enumerate(((row0, MILLER[0]), (row1, MILLER[1]))):
-        for c, letter in enumerate(pattern):
+    for r, (y, letters) in enumerate(((row0, pattern[0]), (row1, pattern[1]))):
+        for c, letter in enumerate(letters):
             x = xs[c]
             place(cell, unit_cap, x, y)
             middle = x + CAP_UNIT / 2
@@ -688,14 +658,14 @@ def draw_miller(builder, y0):
             hook(middle - 8.0, edge - 0.02 if down else edge + 0.02, bus[top_net], "TopMetal1", down)
             hook(middle + 8.0, edge - 0.6 if down else edge + 0.6, bus[bottom_net], "Metal5", down)
 
-    # Cm2 beside the channel in the third row, plates down to the upper band
-    for c, (top_net, bottom_net) in ((columns // 2 - 1, ("vop", "v2n")), (columns // 2, ("von", "v2p"))):
-        x = xs[c]
-        place(cell, unit_cap, x, row2)
-        middle = x + CAP_UNIT / 2
-        sign = -1 if c < columns // 2 else 1
-        hook(middle - sign * 14.0, row2 - 0.02, bus_b[top_net], "TopMetal1", True)
-        hook(middle + sign * 14.0, row2 - 0.6, bus_b["v2p|v2n"], "Metal5", True)
+    # Cm2 from the channel outwards in the third row, plates down to the upper band
+    for index in range(len(second)):
+        for sign, top_net in ((-1, "vop"), (1, "von")):
+            x = xs[columns // 2 - 1 - index if sign < 0 else columns // 2 + index]
+            place(cell, unit_cap, x, row2)
+            middle = x + CAP_UNIT / 2
+            hook(middle - sign * 14.0, row2 - 0.02, bus_b[top_net], "TopMetal1", True)
+            hook(middle + sign * 14.0, row2 - 0.6, bus_b["v2p|v2n"], "Metal5", True)
 
     # nulling resistors beyond the ends of the lower band; Metal3 drops cross the buses to their own
     nets, model, sizes = DEVICES["xrz1p"]
@@ -904,8 +874,6 @@ def draw(layout, channel=34.0):
     y = draw_bias_band(builder, y + 1.5)
     y = draw_miller(builder, y + 1.0)
     y = draw_sense(builder, y + 1.0)
-    global LAST
-    LAST = builder
     pins = route(builder, bottom, y)
     return cell, pins
 
