@@ -43,6 +43,13 @@ xs1f vdd s1x cmo1 vss sg13_lv_nmos w=2u l=2u ng=1            $ vgs keeps xs1rep 
 xs1fb cmo1 ibn vss vss sg13_lv_nmos w=4u l=4u ng=1           $ 1 uA, drives the tail gate
 xcs1x s1x vss cap_cmim w=41u l=41u                           $ 2.5 pF, 59 deg in the local loop
 
+* Cm1 is also the load that sets the stage-1 common-mode loop's crossing, so the smaller Cm1
+* left that loop at 30 deg at slow_hot. xcffp and xcffn feed v1 straight into s1x with the sign
+* of the sense path, a zero that steps past the sense, s1d and tail-mirror poles. For the
+* differential signal the two currents cancel at s1x.
+xcffp v1n s1x cap_cmim w=18.25u l=18.25u                     $ 0.5 pF, 73 deg at slow_hot
+xcffn v1p s1x cap_cmim w=18.25u l=18.25u
+
 * stage 2, crossed for a non-inverting path
 * xs2kp and xs2kn let the output loop pull v2 down while v1 sits low and the pair is off, so
 * no dip can leave both outputs held high or low.
@@ -187,24 +194,26 @@ xocd cmd cmd vdd vdd sg13_lv_pmos w=4u l=2u ng=2             $ 2 um fingers as t
 xocrd cmr cmr vdd vdd sg13_lv_pmos w=4u l=2u ng=2
 
 * nested miller compensation
-* Cm1 is six units of Cm2's size in parallel, because one 12 pF MIM exceeds the kit's largest;
-* the six units give 12.03 pF against 12.00 pF for one plate of the same area.
-xcm1p_1 vop z1p cap_cmim w=36.5u l=36.5u                     $ 12 pF
-xcm1p_2 vop z1p cap_cmim w=36.5u l=36.5u
-xcm1p_3 vop z1p cap_cmim w=36.5u l=36.5u
-xcm1p_4 vop z1p cap_cmim w=36.5u l=36.5u
-xcm1p_5 vop z1p cap_cmim w=36.5u l=36.5u
-xcm1p_6 vop z1p cap_cmim w=36.5u l=36.5u
-xrz1p z1p v1n vss rppd w=1u l=5u                             $ 1.3 kohm, half of it cost 4 deg for no gain margin
-xcm1n_1 von z1n cap_cmim w=36.5u l=36.5u
-xcm1n_2 von z1n cap_cmim w=36.5u l=36.5u
-xcm1n_3 von z1n cap_cmim w=36.5u l=36.5u
-xcm1n_4 von z1n cap_cmim w=36.5u l=36.5u
-xcm1n_5 von z1n cap_cmim w=36.5u l=36.5u
-xcm1n_6 von z1n cap_cmim w=36.5u l=36.5u
+* Cm1 and Cm2 are equal 1 pF units. Cm1 at 7 pF sets the gain-bandwidth that the droop at 10 kHz
+* and code 82 needs, and Cm2 at 1 pF keeps the phase margin at that crossing.
+xcm1p_1 vop z1p cap_cmim w=25.8u l=25.8u                     $ 7 pF, gm1/Cm1 sets the droop at 10 kHz
+xcm1p_2 vop z1p cap_cmim w=25.8u l=25.8u
+xcm1p_3 vop z1p cap_cmim w=25.8u l=25.8u
+xcm1p_4 vop z1p cap_cmim w=25.8u l=25.8u
+xcm1p_5 vop z1p cap_cmim w=25.8u l=25.8u
+xcm1p_6 vop z1p cap_cmim w=25.8u l=25.8u
+xcm1p_7 vop z1p cap_cmim w=25.8u l=25.8u
+xrz1p z1p v1n vss rppd w=1u l=5u                             $ 1.3 kohm, 2.6 kohm cost 0.4 dB of gain margin
+xcm1n_1 von z1n cap_cmim w=25.8u l=25.8u
+xcm1n_2 von z1n cap_cmim w=25.8u l=25.8u
+xcm1n_3 von z1n cap_cmim w=25.8u l=25.8u
+xcm1n_4 von z1n cap_cmim w=25.8u l=25.8u
+xcm1n_5 von z1n cap_cmim w=25.8u l=25.8u
+xcm1n_6 von z1n cap_cmim w=25.8u l=25.8u
+xcm1n_7 von z1n cap_cmim w=25.8u l=25.8u
 xrz1n z1n v1p vss rppd w=1u l=5u
-xcm2p vop v2n cap_cmim w=36.5u l=36.5u                       $ 2 pF
-xcm2n von v2p cap_cmim w=36.5u l=36.5u
+xcm2p vop v2n cap_cmim w=25.8u l=25.8u                       $ 1 pF, 2 pF lost 9 deg at slow_hot
+xcm2n von v2p cap_cmim w=25.8u l=25.8u
 
 * The cell is drawn, so it carries no estimated wire loads; extraction gives them.
 .ends necora_ota
