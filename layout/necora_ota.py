@@ -23,7 +23,6 @@ TRACK_PITCH = 0.5
 GATE_PITCH = 0.8
 DEVICE_GAP = 1.0
 ROW_GAP = 0.6
-CAP_UNIT = 36.5
 
 
 def um(value):
@@ -506,76 +505,77 @@ def draw_rows(builder):
 
 # passives, mirrored about the axis
 
+def span(x, sign):
+    """A track from x to the edge of the channel on its own side."""
+    return (x - 0.3, -0.3) if sign < 0 else (0.3, x + 0.3)
+
+
 def draw_bias_band(builder, y0):
-    """Coupling capacitors of the sink gates, their bias resistors and the stage-1 loop's capacitor."""
+    """The stage-1 loop's capacitors, the sink gates' coupling capacitors and their bias resistors."""
     cell = builder.cell
-    levels = {"g3b": y0 + 0.8, "g3p": y0 + 1.6, "v2n": y0 + 2.4}
-    body = y0 + 4.5
-    nets, model, sizes = DEVICES["xro3p"]
-    resistor = builder.pcell(model, w=um(sizes["w"]), l=um(sizes["l"]), b=str(sizes["b"]))
-    loop = DEVICES["xcs1x"][2]
-    loop_cap = builder.pcell("cmim", w=um(loop["w"]), l=um(loop["l"]))
-    coupling = DEVICES["xcc3p"][2]
-    coupling_cap = builder.pcell("cmim", w=um(coupling["w"]), l=um(coupling["l"]))
+    levels = {"g3b": y0 + 0.8, "g3p": y0 + 1.6, "v2n": y0 + 2.4, "v1n": y0 + 3.2, "s1x": y0 + 4.0}
+    body = y0 + 5.3
 
     # loop capacitor over the channel: its vss plate shields the trunks below
+    loop = DEVICES["xcs1x"][2]
     size = loop["w"]
-    place(cell, loop_cap, -size / 2, body + 2.0)
-    top = body + 2.0 + size
+    place(cell, builder.pcell("cmim", w=um(size), l=um(loop["l"])), -size / 2, body + 2.0)
+    top = body + 2.0 + loop["l"]
     lead = size / 2 - 6.0
-    box(cell, "TopMetal1", -lead - 1.0, top - 2.0, -lead + 1.0, top + 4.0)
-    stack(cell, "Metal2", "TopMetal1", -lead, top + 3.0)
-    builder.track("s1x", top + 3.0, -lead - 0.5, lead + 0.5)
-    box(cell, "TopMetal1", lead - 1.0, top - 2.0, lead + 1.0, top + 4.0)
-    stack(cell, "Metal2", "TopMetal1", lead, top + 3.0)
     for x in (-lead, lead):
-        box(cell, "Metal5", x - 1.0, levels["g3b"] - 0.5, x + 1.0, body + 2.0)
-    builder.track("vss", y0 - 0.2, -lead - 1.0, lead + 1.0)
-    for x in (-lead, lead):
+        box(cell, "TopMetal1", x - 1.0, top - 2.0, x + 1.0, top + 4.0)
+        stack(cell, "Metal2", "TopMetal1", x, top + 3.0)
         stack(cell, "Metal2", "Metal5", x, y0 - 0.2)
         box(cell, "Metal5", x - 1.0, y0 - 0.7, x + 1.0, body + 2.0)
-    outer = size / 2 + 4.0
+    builder.track("s1x", top + 3.0, -lead - 0.5, lead + 0.5)
+    builder.track("vss", y0 - 0.2, -lead - 1.0, lead + 1.0)
+    inner = size / 2 + 4.0
 
+    # mirrored capacitors outwards: top plate lead towards the channel, bottom plate lead away from it
+    pairs = [("xcffp", "v1n", "s1x"), ("xcc3p", "v2n", "g3p")]
+    for name, top_net, bottom_net in pairs:
+        sizes = DEVICES[name][2]
+        side = sizes["w"]
+        pcell = builder.pcell("cmim", w=um(side), l=um(sizes["l"]))
+        for sign in (-1, 1):
+            x = sign * (inner + side / 2) - side / 2
+            place(cell, pcell, x, body + 2.0)
+            centre = x + side / 2
+            top_x, bottom_x = centre - sign * side / 4, centre + sign * side / 4
+            high, low = (top_net, bottom_net) if sign < 0 else (swap(top_net), swap(bottom_net))
+            box(cell, "TopMetal1", top_x - 1.0, levels[top_net] - 1.0, top_x + 1.0, body + 4.0)
+            stack(cell, "Metal2", "TopMetal1", top_x, levels[top_net])
+            box(cell, "Metal5", bottom_x - 0.5, levels[bottom_net] - 0.3, bottom_x + 0.5, body + 2.0)
+            stack(cell, "Metal2", "Metal5", bottom_x, levels[bottom_net])
+            builder.track(high, levels[top_net], *span(top_x, sign))
+            builder.track(low, levels[bottom_net], *span(bottom_x, sign))
+        inner += side + 4.0
+
+    # bias resistors of the sink gates, the right one the mirror image of the left
+    nets, model, sizes = DEVICES["xro3p"]
+    resistor = builder.pcell(model, w=um(sizes["w"]), l=um(sizes["l"]), b=str(sizes["b"]))
+    outline = resistor.dbbox()
+    heads = sorted(item.center().x for item in unique_heads(resistor))
+    foot = min(item.bottom for item in unique_heads(resistor))
     for sign in (-1, 1):
-        suffix = "p" if sign < 0 else "n"
-        g3, v2 = swap("g3p") if sign > 0 else "g3p", swap("v2n") if sign > 0 else "v2n"
-
-        # coupling capacitor: top plate v2, bottom plate the sink gate
-        side = coupling["w"]
-        x = sign * (outer + side / 2) - side / 2
-        place(cell, coupling_cap, x, body + 2.0)
-        top_x = x + side / 2 - sign * 6.0
-        bottom_x = x + side / 2 + sign * 6.0
-        box(cell, "TopMetal1", top_x - 1.0, levels["v2n"] - 1.0, top_x + 1.0, body + 4.0)
-        stack(cell, "Metal2", "TopMetal1", top_x, levels["v2n"])
-        box(cell, "Metal5", bottom_x - 0.5, levels["g3p"] - 0.3, bottom_x + 0.5, body + 2.0)
-        stack(cell, "Metal2", "Metal5", bottom_x, levels["g3p"])
-
-        # bias resistor, mirrored on the right
-        rx = sign * (outer + side + 4.0)
+        g3 = "g3p" if sign < 0 else swap("g3p")
         if sign < 0:
-            place(cell, resistor, rx - resistor.dbbox().width() - resistor.dbbox().left, body)
+            origin = -inner - outline.right
+            place(cell, resistor, origin, body)
+            xs = [origin + hx for hx in heads]
         else:
-            place(cell, resistor, rx + resistor.dbbox().width() + resistor.dbbox().left, body, rotation=180, mirror=True)
-        heads = sorted(((box_.center().x, box_.bottom) for box_ in unique_heads(resistor)))
-        placed = []
-        for hx, hy in heads:
-            gx = rx - resistor.dbbox().width() - resistor.dbbox().left + hx if sign < 0 else \
-                rx + resistor.dbbox().width() + resistor.dbbox().left - hx
-            placed.append((gx, body + hy))
-        placed.sort(key=lambda point: abs(point[0]))
-        inner, outer_head = placed
-        for (hx, hy), net in ((inner, g3), (outer_head, "g3b")):
+            origin = inner + outline.right
+            place(cell, resistor, origin, body, rotation=180, mirror=True)
+            xs = [origin - hx for hx in heads]
+        near, far = sorted(xs, key=abs)
+        for x, net in ((near, g3), (far, "g3b")):
             level = levels["g3p" if net == g3 else "g3b"]
-            box(cell, "Metal1", hx - 0.15, level - 0.2, hx + 0.15, hy + 0.1)
-            via(cell, "Metal1", "Metal2", hx, level)
-        far = outer_head[0]
-        builder.track(g3, levels["g3p"], min(far, sign * 0.3), max(far, sign * 0.3))
-        builder.track("g3b", levels["g3b"], min(far, sign * 0.3), max(far, sign * 0.3))
-        builder.track(v2, levels["v2n"], min(top_x, sign * 0.3) - (0.3 if sign < 0 else 0),
-                      max(top_x, sign * 0.3) + (0.3 if sign > 0 else 0))
+            box(cell, "Metal1", x - 0.15, level - 0.2, x + 0.15, body + foot + 0.1)
+            via(cell, "Metal1", "Metal2", x, level)
+        builder.track(g3, levels["g3p"], *span(near, sign))
+        builder.track("g3b", levels["g3b"], *span(far, sign))
         builder.widen(far + sign * 2.0)
-    return max(body + resistor.dbbox().top, top + 4.0) + 1.0
+    return max(body + outline.top, top + 4.0) + 1.0
 
 
 def unique_heads(pcell):
@@ -590,54 +590,69 @@ def unique_heads(pcell):
     return found
 
 
-def miller_rows(count):
-    """Two rows of count columns; the second row is the first with sides exchanged, so both sides share
-    one centre, and each row is its own mirror image with sides exchanged."""
-    if count % 2:
-        raise RuntimeError(f"{count} Cm1 units a side do not fill two rows mirrored about the channel")
-    half = ["P" if index % 2 == 0 else "N" for index in range(count // 2)]
-    first = half + ["N" if letter == "P" else "P" for letter in reversed(half)]
-    return [first, ["N" if letter == "P" else "P" for letter in first]]
+def miller_rows(first, second):
+    """Two rows of Miller units, each row its own mirror image about the channel with sides exchanged.
+
+    Cm2 (C) takes the inner places of the lower row. The Cm1 units (P and N) fill the rest so that both
+    sides share one centroid as nearly as the places allow; a place left over stays empty."""
+    half = (first + second + 1) // 2
+    slots = [(0, c) for c in range(half - second)] + [(1, c) for c in range(half)]
+    slots = slots[:first]
+    best = None
+    for letters in product("PN", repeat=len(slots)):
+        if letters[0] != "P":
+            continue
+        rows = [[None] * (2 * half) for _ in range(2)]
+        for c in range(second):
+            rows[0][half - 1 - c], rows[0][half + c] = "C", "D"
+        for (r, c), letter in zip(slots, letters):
+            rows[r][c] = letter
+            rows[r][2 * half - 1 - c] = "N" if letter == "P" else "P"
+        columns = {letter: [c for row in rows for c, item in enumerate(row) if item == letter] for letter in "PN"}
+        spread = abs(sum(columns["P"]) - sum(columns["N"]))
+        runs = sum(1 for row in rows for a, b in zip(row, row[1:]) if a == b and a in ("P", "N"))
+        if best is None or (spread, runs) < best[0]:
+            best = ((spread, runs), rows)
+    return best[1]
 
 
 def draw_miller(builder, y0):
-    """Cm1 in two rows about a common centre, Cm2 in a third row; each unit's plates go to Metal4 buses."""
+    """Cm1 and Cm2 in two rows about a common centre; each unit's plates go to Metal4 buses, the lower
+    row's below it and the upper row's above it."""
     cell = builder.cell
-    unit_cap = builder.pcell("cmim", w=um(CAP_UNIT), l=um(CAP_UNIT))
-    pitch = CAP_UNIT + 3.5
-    pattern = miller_rows(sum(1 for name in DEVICES if re.fullmatch(r"xcm1p(_[0-9]+)?", name)))
+    first = sorted(name for name in DEVICES if re.fullmatch(r"xcm1p(_[0-9]+)?", name))
     second = sorted(name for name in DEVICES if re.fullmatch(r"xcm2p(_[0-9]+)?", name))
+    sizes = {DEVICES[name][2]["w"] for name in first + second} | {DEVICES[name][2]["l"] for name in first + second}
+    if len(sizes) != 1:
+        raise RuntimeError(f"the Miller array is drawn of equal square units, the schematic has {sorted(sizes)}")
+    size = sizes.pop()
+    unit_cap = builder.pcell("cmim", w=um(size), l=um(size))
+    pattern = miller_rows(len(first), len(second))
     columns = len(pattern[0])
-    if len(second) > columns // 2:
-        raise RuntimeError(f"{len(second)} Cm2 units a side do not fit the third row")
-    first = builder.half + 1.0
-    xs = [-(first + pitch * (columns // 2 - 1 - c)) - CAP_UNIT for c in range(columns // 2)]
-    xs += [-x - CAP_UNIT for x in reversed(xs)]
+    pitch = size + 3.5
+    start = builder.half + 1.0
+    xs = [-(start + pitch * (columns // 2 - 1 - c)) - size for c in range(columns // 2)]
+    xs += [-x - size for x in reversed(xs)]
+    ends = (xs[0] - 8.0, xs[-1] + size + 8.0)
 
-    band_a = ["vss", "von", "z1n", "v1p|v1n", "z1p", "vop", "vss"]
-    # the same order in both bands, which face the plates from opposite sides
-    band_b = ["vss", "von", "z1n", "v2p|v2n", "z1p", "vop", "vss"]
-    row0 = y0 + 0.6 + 1.2 * len(band_a) + 2.0
-    row1 = row0 + CAP_UNIT + 3.0
-    row2 = row1 + CAP_UNIT + 2.6 + 1.2 * len(band_b) + 2.0
+    # bus order from the bottom, the same in both bands, which face the plates from opposite sides;
+    # a split bus carries the left net left of the channel and its mirror net right of it
+    band_a = ["vss", "von", "z1n", "v2p|v2n", "v1p|v1n", "v2p|v2n", "z1p", "vop", "vss"]
+    band_b = ["vss", "von", "z1n", "z1p", "vop", "vss"]
+    bus_a = [(net, y0 + 0.6 + 1.2 * index) for index, net in enumerate(band_a)]
+    row0 = bus_a[-1][1] + 2.6
+    row1 = row0 + size + 3.0
+    bus_b = [(net, row1 + size + 2.6 + 1.2 * index) for index, net in enumerate(band_b)]
+    for net, level in bus_a + bus_b:
+        if "|" in net:
+            right_net, left_net = net.split("|")
+            builder.track(left_net, level, ends[0], -0.3, "Metal4")
+            builder.track(right_net, level, 0.3, ends[1], "Metal4")
+        else:
+            builder.track(net, level, ends[0], ends[1], "Metal4")
 
-    # vss appears twice in a band, at both ends
-    def levels(y, nets):
-        found = []
-        for index, net in enumerate(nets):
-            found.append((net, y + 1.2 * index))
-        return found
-
-    for y, nets in ((y0 + 0.6, band_a), (row1 + CAP_UNIT + 2.6, band_b)):
-        for net, level in levels(y, nets):
-            if "|" in net:
-                right_net, left_net = net.split("|")
-                builder.track(left_net, level, xs[0] - 8.0, -0.3, "Metal4")
-                builder.track(right_net, level, 0.3, xs[-1] + CAP_UNIT + 8.0, "Metal4")
-            else:
-                builder.track(net, level, xs[0] - 8.0, xs[-1] + CAP_UNIT + 8.0, "Metal4")
-    bus_a = dict(levels(y0 + 0.6, band_a))
-    bus_b = dict(levels(row1 + CAP_UNIT + 2.6, band_b))
+    def level(bus, net):
+        return next(y for name, y in bus if net in name.split("|"))
 
     def hook(x, y_edge, target, metal, down):
         """Lead from a plate edge to a bus: TopMetal1 for top plates, Metal5 for bottom plates."""
@@ -646,38 +661,35 @@ def draw_miller(builder, y0):
         box(cell, metal, x - half, low, x + half, high)
         stack(cell, "Metal4", metal, x, target)
 
+    plates = {"P": ("vop", "z1p"), "N": ("von", "z1n"), "C": ("vop", "v2n"), "D": ("von", "v2p")}
     for r, (y, letters) in enumerate(((row0, pattern[0]), (row1, pattern[1]))):
         for c, letter in enumerate(letters):
+            if letter is None:
+                continue
             x = xs[c]
             place(cell, unit_cap, x, y)
-            middle = x + CAP_UNIT / 2
-            top_net, bottom_net = ("vop", "z1p") if letter == "P" else ("von", "z1n")
+            middle = x + size / 2
+            top_net, bottom_net = plates[letter]
             bus = bus_a if r == 0 else bus_b
             down = r == 0
-            edge = y if down else y + CAP_UNIT
-            hook(middle - 8.0, edge - 0.02 if down else edge + 0.02, bus[top_net], "TopMetal1", down)
-            hook(middle + 8.0, edge - 0.6 if down else edge + 0.6, bus[bottom_net], "Metal5", down)
-
-    # Cm2 from the channel outwards in the third row, plates down to the upper band
-    for index in range(len(second)):
-        for sign, top_net in ((-1, "vop"), (1, "von")):
-            x = xs[columns // 2 - 1 - index if sign < 0 else columns // 2 + index]
-            place(cell, unit_cap, x, row2)
-            middle = x + CAP_UNIT / 2
-            hook(middle - sign * 14.0, row2 - 0.02, bus_b[top_net], "TopMetal1", True)
-            hook(middle + sign * 14.0, row2 - 0.6, bus_b["v2p|v2n"], "Metal5", True)
+            edge = y if down else y + size
+            # Cm2 leads sit further out than Cm1's, so no lead crosses another unit's landing
+            offset = size * (0.4 if letter in "CD" else 0.2) * (-1 if c < columns // 2 else 1)
+            # leads start inside the plates, whose top metal the kit insets on small units
+            hook(middle - offset, edge + 1.0 if down else edge - 1.0, level(bus, top_net), "TopMetal1", down)
+            hook(middle + offset, edge, level(bus, bottom_net), "Metal5", down)
 
     # nulling resistors beyond the ends of the lower band; Metal3 drops cross the buses to their own
     nets, model, sizes = DEVICES["xrz1p"]
     nulling = builder.pcell(model, w=um(sizes["w"]), l=um(sizes["l"]), b="0")
     heads = sorted((b.center().y, b.center().x) for b in unique_heads(nulling))
     (y_low, hx), (y_high, _) = heads
-    reach = xs[-1] + CAP_UNIT + 8.0
+    reach = ends[1]
     for sign, z1, v1 in ((-1, "z1p", "v1n"), (1, "z1n", "v1p")):
         x = sign * (reach + 4.0)
         rx = x - hx
         place(cell, nulling, rx, row0)
-        low = bus_a[z1]
+        low = level(bus_a, z1)
         stack(cell, "Metal1", "Metal3", x, row0 + y_low)
         box(cell, "Metal3", x - 0.15, low - 0.3, x + 0.15, row0 + y_low + 0.3)
         via(cell, "Metal3", "Metal4", x, low)
@@ -685,13 +697,13 @@ def draw_miller(builder, y0):
         via(cell, "Metal1", "Metal2", x, row0 + y_high)
         box(cell, "Metal2", min(x, jog) - 0.15, row0 + y_high - 0.15, max(x, jog) + 0.15, row0 + y_high + 0.15)
         via(cell, "Metal2", "Metal3", jog, row0 + y_high)
-        level = bus_a["v1p|v1n"]
-        box(cell, "Metal3", jog - 0.15, level - 0.3, jog + 0.15, row0 + y_high + 0.3)
-        via(cell, "Metal3", "Metal4", jog, level)
+        high = level(bus_a, v1)
+        box(cell, "Metal3", jog - 0.15, high - 0.3, jog + 0.15, row0 + y_high + 0.3)
+        via(cell, "Metal3", "Metal4", jog, high)
         box(cell, "Metal4", min(x, sign * reach) - 0.3, low - 0.3, max(x, sign * reach) + 0.3, low + 0.3)
-        box(cell, "Metal4", min(jog, sign * reach) - 0.3, level - 0.3, max(jog, sign * reach) + 0.3, level + 0.3)
+        box(cell, "Metal4", min(jog, sign * reach) - 0.3, high - 0.3, max(jog, sign * reach) + 0.3, high + 0.3)
         builder.widen(jog + sign * 2.0)
-    return row2 + CAP_UNIT + 1.0
+    return bus_b[-1][1] + 1.0
 
 
 def draw_sense(builder, y0):
