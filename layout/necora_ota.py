@@ -13,7 +13,7 @@ SCHEMATICS = [os.path.join(ROOT, "ip", "necora_ota.spice"), os.path.join(ROOT, "
 
 # mirror nets: the first of each pair is drawn on the left of the axis, the second on the right
 PAIRS = [("vip", "vin"), ("v1n", "v1p"), ("v2n", "v2p"), ("vop", "von"), ("z1p", "z1n"), ("g3p", "g3n"),
-         ("sop", "son"), ("z1p", "z1n")]
+         ("sop", "son")]
 SWAP = {**{a: b for a, b in PAIRS}, **{b: a for a, b in PAIRS}}
 LEFT = {a for a, _ in PAIRS}
 RAILS = ("vdd", "vss")
@@ -22,7 +22,10 @@ CHANNEL_PITCH = 0.8
 TRACK_PITCH = 0.5
 GATE_PITCH = 0.8
 DEVICE_GAP = 1.0
-ROW_GAP = 0.6
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
 
 
 def um(value):
@@ -145,9 +148,7 @@ class Builder:
         self.layout = layout
         self.cell = cell
         self.cache = {}
-        self.tracks = []       # (net, y, x1, x2)
-        self.points = []       # (net, x, y) where a trunk must reach
-        self.taps = []         # (net, y, x1, x2)
+        self.tracks = []       # (net, y, x1, x2, metal)
         self.sides = []        # (net, y, x, left): Metal2 from x out to a rail or an outline trunk
         self.half = channel / 2
         self.extent = 0.0
@@ -179,10 +180,10 @@ class Builder:
         place(self.cell, cell, x, y1)
         box(self.cell, "Metal1", x + 0.08, y1 - 0.5, x + 0.92, y2 + 0.5)
 
-    def row(self, y0, left, right, over=None, tap=None, gap=None, outer=()):
+    def row(self, y0, left, right, over=None, tap=None, outer=()):
         """Units left and right of the channel; gates from bars below or above, sources and drains on
         tracks over the fingers. Every track runs the whole row, so that mirror nets see the same neighbours."""
-        gap = self.half if gap is None else gap
+        gap = self.half
         units = [item for item in left + right if isinstance(item, dict)]
         kind = units[0]["kind"]
 
@@ -541,7 +542,7 @@ def draw_bias_band(builder, y0):
             x = sign * (inner + side / 2) - side / 2
             place(cell, pcell, x, body + 2.0)
             centre = x + side / 2
-            top_x, bottom_x = centre - sign * side / 4, centre + sign * side / 4
+            top_x, bottom_x = snap(centre - sign * side / 4), snap(centre + sign * side / 4)
             high, low = (top_net, bottom_net) if sign < 0 else (swap(top_net), swap(bottom_net))
             box(cell, "TopMetal1", top_x - 1.0, levels[top_net] - 1.0, top_x + 1.0, body + 4.0)
             stack(cell, "Metal2", "TopMetal1", top_x, levels[top_net])
@@ -657,6 +658,7 @@ def draw_miller(builder, y0):
     def hook(x, y_edge, target, metal, down):
         """Lead from a plate edge to a bus: TopMetal1 for top plates, Metal5 for bottom plates."""
         half = 1.0 if metal == "TopMetal1" else 0.5
+        x = snap(x)
         low, high = (target - 0.4, y_edge) if down else (y_edge, target + 0.4)
         box(cell, metal, x - half, low, x + half, high)
         stack(cell, "Metal4", metal, x, target)
