@@ -112,18 +112,38 @@ Run: `.ci/run` (`make check`, both configurations) on a clean clone of commit 3b
 routing channel on the left: the op-amp (`layout/necora_ota.py`) on top, the
 bias reference (`layout/necora_bias.py`) and the vcm reference
 (`layout/necora_vcm.py`) below it. Each script draws with the kit's PCells and
-the primitives of `layout/draw.py`. The core measures 329.1 µm by 654.6 µm
-(215,440 µm², most of it MIM and high-resistance poly).
+the primitives of `layout/draw.py`. The op-amp script reads every size, finger
+count and number of capacitor units from `ip/necora_ota.spice` (and the replica
+diodes from `ip/necora_vcm.spice`), so a resize in the schematic needs no change
+to the script. The core measures 322.8 µm by 749.8 µm (242,000 µm²).
+
+The op-amp is drawn about one vertical axis. A routing channel on the axis
+splits every row, and the rows are stacked from the stage-1 loop at the bottom,
+through the input pairs and the pMOS tail, to stage 2, stage 3, the capacitors
+and the output sense at the top, so the outputs never pass the input pairs.
+Each row is its own image under a half turn with the p and n nets exchanged:
+the left device of a mirror pair is gated from below and the right one from
+above, drain and source tracks run the whole row in mirror order, and a row
+gated from both sides has a tap strip on both sides. In the channel each net's
+Metal3 trunk is the mirror image of its partner's (vop left, von right at the
+same distance from the axis), and nets of neither side have a trunk on each
+side. Supplies run on Metal3 rails at both outlines, and every tap strip is a
+Metal2 shield across the whole width.
 
 | Matching | How it is drawn |
 |---|---|
-| input pairs | each pair in one row of eight two-finger instances, A B B A A B B A, dummies at the row ends |
-| vcm replica diodes | one pair finger each, at the end of the pair row they copy (drawn in the op-amp cell) |
-| pMOS tail | nine rows of eight fingers beside its diode, dummies at the row ends |
-| mirrors, stage 2, stage 3 | one row each with end dummies |
-| Miller capacitors | Cm1 and Cm2 as 14 equal 36.5 µm MIM units, p side mirrored onto n side |
+| input pairs | each pair in one row of eight two-finger units, A B B A A B B A, dummies at the row ends, in a guard ring (substrate taps round the nMOS pair, well taps on sp round the pMOS pair in its own well) |
+| vcm replica diodes | one pair finger each, outside the guard ring at the end of the pair row they copy; the pMOS one in a vdd well of its own |
+| stage 2, stage 3, output sinks, stage-2 loads | two-finger units in an order that is its own mirror image, with the two centroids as close as that allows (A B B A B A A B for four units a side), dummies at the row ends |
+| stage-1 common-mode triode devices | reference, sense, sense, reference, with dummies |
+| pMOS tail | eleven rows of four fingers either side of the channel, the diode and the two other ibp references in the middle rows |
+| Miller capacitors | Cm1 and Cm2 as equal units in two rows, each row mirrored about the channel with sides exchanged and the upper row the lower one exchanged, so Cm1 of both sides shares one centre; Cm2 beside the channel; plates on Metal4 buses in the same order below and above the array |
+| coupling, feedforward and loop capacitors | xcc3 and xcff as mirrored pairs beside xcs1x, which sits over the channel with its vss plate as a shield |
+| resistors | the sense chains as 50 rppd segments a side from the output at the outer end to ocm at the channel, the nulling and bias resistors as mirrored pairs |
 | bias reference | pMOS and nMOS units in common rows, the k = 4 device split around its unit |
-| resistors | unit rppd and rhigh segments, bent by the PCell where long |
+
+The extracted couplings of every net pair are compared with their mirror
+images by `tools/coupling_table.py`, and its tables are kept in the records.
 
 ![necora_core](doc/necora_core_layout.png)
 
