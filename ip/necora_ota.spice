@@ -41,7 +41,7 @@ xs1rep s1x vcm s1nd vss sg13_lv_nmos w=37.34u l=4.6u ng=2    $ pair length and c
 xs1n s1nd cmo1 vss vss sg13_lv_nmos w=4u l=8u ng=1           $ 1 uA, a twelfth of the tail
 xs1f vdd s1x cmo1 vss sg13_lv_nmos w=2u l=2u ng=1            $ vgs keeps xs1rep saturated at fast_hot
 xs1fb cmo1 ibn vss vss sg13_lv_nmos w=4u l=4u ng=1           $ 1 uA, drives the tail gate
-xcs1x s1x vss cap_cmim w=41u l=41u                           $ 2.5 pF, 59 deg in the local loop
+xcs1x s1x vss cap_cmim w=41u l=41u                           $ 2.5 pF, 52 to 57 deg in the local loop
 
 * Cm1 is also the load that sets the stage-1 common-mode loop's crossing, so the smaller Cm1
 * left that loop at 30 deg at slow_hot. xcffp and xcffn feed v1 straight into s1x with the sign
@@ -67,9 +67,11 @@ xs2kn v2n ibn vss vss sg13_lv_nmos w=4u l=8u ng=1
 * The sinks take v2 through a coupling capacitor above about 50 kHz and their bias through
 * rhigh below it (a quasi-floating gate), so gm3 is the sum of both devices where the margin
 * is decided while the idle current stays that of a plain mirror.
-xo3pp vop v2n vdd vdd sg13_lv_pmos w=60u l=0.5u ng=6         $ 5 uA, weak inversion
+xo3pp vop v2n vdd vdd sg13_lv_pmos w=60u l=0.5u ng=6         $ weak inversion, the sinks' current
 xo3pn von v2p vdd vdd sg13_lv_pmos w=60u l=0.5u ng=6
-xo3np vop g3p vss vss sg13_lv_nmos w=40u l=1u ng=10          $ 5 uA, ten times xo3b
+* The sinks' drains sit 0.2 V to 0.4 V above xo3b's, so they carry 12 to 14.5 times its
+* current: 5.1 uA a side at slow_cold, 6.8 uA at tt and slow_hot, 9.7 uA at fast_hot.
+xo3np vop g3p vss vss sg13_lv_nmos w=40u l=1u ng=10          $ ten times xo3b, 6.8 uA at tt
 xo3nn von g3n vss vss sg13_lv_nmos w=40u l=1u ng=10
 xo3ref g3b ibp vdd vdd sg13_lv_pmos w=12u l=24u ng=3         $ 0.5 uA
 xo3b g3b g3b vss vss sg13_lv_nmos w=4u l=1u ng=1             $ the sinks' length
@@ -203,7 +205,7 @@ xcm1p_4 vop z1p cap_cmim w=25.8u l=25.8u
 xcm1p_5 vop z1p cap_cmim w=25.8u l=25.8u
 xcm1p_6 vop z1p cap_cmim w=25.8u l=25.8u
 xcm1p_7 vop z1p cap_cmim w=25.8u l=25.8u
-xrz1p z1p v1n vss rppd w=1u l=5u                             $ 1.3 kohm, 2.6 kohm cost 0.4 dB of gain margin
+xrz1p z1p v1n vss rppd w=1u l=5u                             $ 1.3 kohm, 2.6 kohm cost 0.3 dB of gain margin
 xcm1n_1 von z1n cap_cmim w=25.8u l=25.8u
 xcm1n_2 von z1n cap_cmim w=25.8u l=25.8u
 xcm1n_3 von z1n cap_cmim w=25.8u l=25.8u
