@@ -15,7 +15,7 @@ xntail sn cmi1 vss vss sg13_lv_nmos w=48u l=8u ng=12         $ 6 times xs1n, 4 u
 * stage-1 common-mode loop
 * Every mirror in this loop keeps 4 um fingers, because narrower or wider fingers shift the
 * threshold and a few percent of ratio error moves v1 by tens of millivolts.
-xs1ref s1q ibp vdd vdd sg13_lv_pmos w=12u l=24u ng=3         $ 0.5 uA reference
+xs1ref s1q ibp vdd vdd sg13_lv_pmos w=24u l=24u ng=6         $ 1 uA, triode sense near 0.1 V, v1 16 mV low at 0.5 uA
 xs1cd s1q s1q s1g vss sg13_lv_nmos w=16u l=2u ng=4           $ gate of xs1c, one vgs above s1g
 xs1b s1g s1g s1rb vss sg13_lv_nmos w=32u l=8u ng=8           $ weak inversion, high gm against the sense
 xs1r1 s1rb vwin vss vss sg13_lv_nmos w=0.6u l=18u ng=1       $ triode at 0.1 V, degenerates xs1b
@@ -29,8 +29,8 @@ xs1c s1d s1q s1ca vss sg13_lv_nmos w=16u l=2u ng=4           $ cascode, holds s1
 * 1.3 % of current error, which spread v1 over 27 mV in 10 seeds at fast_hot.
 xs1s1 s1sa v1p vss vss sg13_lv_nmos w=0.6u l=18u ng=1        $ zero near 3 MHz, matches the reference
 xs1s2 s1sa v1n vss vss sg13_lv_nmos w=0.6u l=18u ng=1
-xs1d s1d s1d vdd vdd sg13_lv_pmos w=8u l=8u ng=2             $ 1 uA, long against the vds mismatch
-xs1m s1x s1d vdd vdd sg13_lv_pmos w=16u l=8u ng=4            $ doubles the sense current, 1 uA
+xs1d s1d s1d vdd vdd sg13_lv_pmos w=16u l=8u ng=4            $ 1 uA, long against the vds mismatch
+xs1m s1x s1d vdd vdd sg13_lv_pmos w=16u l=8u ng=4            $ copies the sense current, 1 uA
 
 * tail diode at the tail's drain voltage
 * The kit's nMOS copies about 5 % more current at the tail's 0.43 V than at a diode's 0.25 V
@@ -47,8 +47,8 @@ xcs1x s1x vss cap_cmim w=41u l=41u                           $ 2.5 pF, 52 to 57 
 * left that loop at 30 deg at slow_hot. xcffp and xcffn feed v1 straight into s1x with the sign
 * of the sense path, a zero that steps past the sense, s1d and tail-mirror poles. For the
 * differential signal the two currents cancel at s1x.
-xcffp v1n s1x cap_cmim w=18.25u l=18.25u                     $ 0.5 pF, 73 deg at slow_hot
-xcffn v1p s1x cap_cmim w=18.25u l=18.25u
+xcffp v1n s1x cap_cmim w=25.8u l=25.8u                       $ 1 pF, 71 deg at slow_hot
+xcffn v1p s1x cap_cmim w=25.8u l=25.8u
 
 * stage 2, crossed for a non-inverting path
 * xs2kp and xs2kn let the output loop pull v2 down while v1 sits low and the pair is off, so
