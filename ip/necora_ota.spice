@@ -18,8 +18,8 @@ xntail sn cmi1 vss vss sg13_lv_nmos w=48u l=8u ng=12         $ 6 times xs1n, 4 u
 xs1ref s1q ibp vdd vdd sg13_lv_pmos w=24u l=24u ng=6         $ 1 uA, triode sense near 0.1 V, v1 16 mV low at 0.5 uA
 xs1cd s1q s1q s1g vss sg13_lv_nmos w=16u l=2u ng=4           $ gate of xs1c, one vgs above s1g
 xs1b s1g s1g s1rb vss sg13_lv_nmos w=32u l=8u ng=8           $ weak inversion, high gm against the sense
-xs1r1 s1rb vwin vss vss sg13_lv_nmos w=0.6u l=18u ng=1       $ triode at 0.1 V, degenerates xs1b
-xs1r2 s1rb vwin vss vss sg13_lv_nmos w=0.6u l=18u ng=1
+xs1r1 s1rb vwin vss vss sg13_lv_nmos w=0.61u l=18u ng=1      $ 1.7 % wider than the senses, centres v1
+xs1r2 s1rb vwin vss vss sg13_lv_nmos w=0.61u l=18u ng=1
 xs1a s1ca s1g s1sa vss sg13_lv_nmos w=32u l=8u ng=8          $ matches xs1b
 xs1c s1d s1q s1ca vss sg13_lv_nmos w=16u l=2u ng=4           $ cascode, holds s1ca at s1g
 * The sense devices are kept short. Their gate capacitance feeds v1 straight into s1sa against
@@ -27,20 +27,22 @@ xs1c s1d s1q s1ca vss sg13_lv_nmos w=16u l=2u ng=4           $ cascode, holds s1
 * and sat near 300 kHz at l=60u, which cost the loop about 30 degrees.
 * They are 0.6 um wide at 1 uA, because the kit's 4 nm width mismatch gives a 0.3 um device
 * 1.3 % of current error, which spread v1 over 27 mV in 10 seeds at fast_hot.
+* One percent of width between reference and sense moves v1 by about 4 mV, so the references'
+* 0.61 um takes v1 from 8 mV below its window centre to 1 mV below at fast_hot.
 xs1s1 s1sa v1p vss vss sg13_lv_nmos w=0.6u l=18u ng=1        $ zero near 3 MHz, matches the reference
 xs1s2 s1sa v1n vss vss sg13_lv_nmos w=0.6u l=18u ng=1
 xs1d s1d s1d vdd vdd sg13_lv_pmos w=16u l=8u ng=4            $ 1 uA, long against the vds mismatch
-xs1m s1x s1d vdd vdd sg13_lv_pmos w=16u l=8u ng=4            $ copies the sense current, 1 uA
+xs1m s1x s1d vdd vdd sg13_lv_pmos w=32u l=8u ng=8            $ doubles the sense current, 2 uA
 
 * tail diode at the tail's drain voltage
 * The kit's nMOS copies about 5 % more current at the tail's 0.43 V than at a diode's 0.25 V
 * (fast_hot), and the sign of that difference turns at slow_cold. xs1n is therefore no diode.
 * Its drain sits at sn through xs1rep, a pair finger gated by vcm, and the follower xs1f
 * closes the loop from s1x to the tail gate.
-xs1rep s1x vcm s1nd vss sg13_lv_nmos w=37.34u l=4.6u ng=2    $ pair length and current density
-xs1n s1nd cmo1 vss vss sg13_lv_nmos w=4u l=8u ng=1           $ 1 uA, a twelfth of the tail
+xs1rep s1x vcm s1nd vss sg13_lv_nmos w=74.68u l=4.6u ng=4    $ pair length and current density
+xs1n s1nd cmo1 vss vss sg13_lv_nmos w=8u l=8u ng=2           $ 2 uA, a sixth of the tail
 xs1f vdd s1x cmo1 vss sg13_lv_nmos w=2u l=2u ng=1            $ vgs keeps xs1rep saturated at fast_hot
-xs1fb cmo1 ibn vss vss sg13_lv_nmos w=4u l=4u ng=1           $ 1 uA, drives the tail gate
+xs1fb cmo1 ibn vss vss sg13_lv_nmos w=8u l=4u ng=2           $ 2 uA, drives the tail gate
 xcs1x s1x vss cap_cmim w=41u l=41u                           $ 2.5 pF, 52 to 57 deg in the local loop
 
 * Cm1 is also the load that sets the stage-1 common-mode loop's crossing, so the smaller Cm1
@@ -69,10 +71,10 @@ xs2kn v2n ibn vss vss sg13_lv_nmos w=4u l=8u ng=1
 * is decided while the idle current stays that of a plain mirror.
 xo3pp vop v2n vdd vdd sg13_lv_pmos w=60u l=0.5u ng=6         $ weak inversion, the sinks' current
 xo3pn von v2p vdd vdd sg13_lv_pmos w=60u l=0.5u ng=6
-* The sinks' drains sit 0.2 V to 0.4 V above xo3b's, so they carry 12 to 14.5 times its
-* current: 5.1 uA a side at slow_cold, 6.8 uA at tt and slow_hot, 9.7 uA at fast_hot.
-xo3np vop g3p vss vss sg13_lv_nmos w=40u l=1u ng=10          $ ten times xo3b, 6.8 uA at tt
-xo3nn von g3n vss vss sg13_lv_nmos w=40u l=1u ng=10
+* The sinks' drains sit 0.2 V to 0.4 V above xo3b's, so they carry more than eight times its
+* current: 4.1 uA a side at slow_cold, 5.4 uA at tt and slow_hot, 7.7 uA at fast_hot.
+xo3np vop g3p vss vss sg13_lv_nmos w=32u l=1u ng=8           $ eight times xo3b
+xo3nn von g3n vss vss sg13_lv_nmos w=32u l=1u ng=8
 xo3ref g3b ibp vdd vdd sg13_lv_pmos w=12u l=24u ng=3         $ 0.5 uA
 xo3b g3b g3b vss vss sg13_lv_nmos w=4u l=1u ng=1             $ the sinks' length
 xro3p g3b g3p vss rhigh w=0.5u l=63.655u b=13                $ 2.66 Mohm, 46 kHz with the gate

@@ -415,7 +415,8 @@ def tail_rows(builder, y):
     half = len(tail) // 2
     rows = []
     middle = [([unit("xbp", 3)], [unit("xbp", 3)]),
-              ([unit("xs1ref", 3)], [unit("xo3ref", 3)])]
+              ([unit("xs1ref", 3)], [unit("xs1ref", 3)]),
+              ([unit("xo3ref", 3)], [{**dummy(unit("xo3ref", 3), "vdd"), "fingers": 3}])]
     pairs = [(tail[2 * i], tail[2 * i + 1]) for i in range(half)]
     plan = [([a], [b]) for a, b in pairs[:half // 2]] + middle + [([a], [b]) for a, b in pairs[half // 2:]]
     for left, right in plan:
@@ -433,7 +434,7 @@ def draw_rows(builder):
     # stage-1 common-mode loop, nMOS
     end = dummy(unit("xs1rep", 1), "vss")
     bias = {**unit("xo3b"), "diode": True}
-    rows["s1follow"] = row(y, [end, bias, unit("xs1rep", 1)], [unit("xs1rep", 1), end])
+    rows["s1follow"] = row(y, [end, bias, unit("xs1rep", 2)], [unit("xs1rep", 2), end])
     x = next(x for item, x in rows["s1follow"]["placed"] if item["name"] == "xo3b")
     diode_gate(builder, rows["s1follow"], bias, x)
     end = dummy(unit("xs1f"), "vss")
@@ -476,7 +477,7 @@ def draw_rows(builder):
     tail, y = tail_rows(builder, y)
     rows["tail"] = tail
     end = dummy(unit("xs1d", 1), "vdd")
-    rows["s1p"] = row(y, [end, unit("xs1d"), unit("xs1m", 2)], [unit("xs1m", 2), unit("xocd"), unit("xocrd"), end])
+    rows["s1p"] = row(y, [end, unit("xs1d"), unit("xs1m", 4)], [unit("xs1m", 4), unit("xocd"), unit("xocrd"), end])
     left = mirror_half("xs2ln", 2)
     end = dummy(left[0], "vdd")
     rows["loads"] = row(rows["s1p"]["top"], [end] + left, right_of([end] + left), over=["v2n", "vdd", "v2p"])
