@@ -259,3 +259,94 @@ Start-up fault voided by the vcm record
    sign-off run of d3a284e reported the fault as not caught. The settling
    run now runs only when every start-up check has passed. The fault at
    slow_cold then gave 12 failed checks and no void.
+
+Op-amp for noise per microwatt
+------------------------------
+
+Stage-1 common-mode loop after a smaller Cm1
+   Cm1 was cut from 12 pF to 7 pF for the droop at 10 kHz. For the common
+   mode v1 sees Cm1 as a plain capacitor, so the stage-1 common-mode loop
+   lost most of its load and fell from 54° to 30° at slow_hot (loop bench,
+   schematic). A 1 pF capacitor from each v1 to s1x (xcffp, xcffn) feeds
+   the common mode past the poles of s1d and the tail-mirror loop with the
+   sense path's sign, and the two currents cancel for the differential
+   signal. The loop reads 67° to 88° on the extracted core.
+
+Grounded or cross-coupled capacitors on v1
+   A 5 pF capacitor from each v1 to vss also restored that loop (53° at
+   slow_hot), and so did 2.5 pF from each output to the v1 of its own phase
+   beside a 9.5 pF Cm1. Both took the differential phase margin at code 0
+   to about 51°, because near the -180° crossing the Miller path no longer
+   holds v1 against the added capacitance. Both were dropped.
+
+Cm2 at 2 pF with the smaller Cm1
+   With Cm1 at 7 pF, Cm2 at 2 pF gave 62.3° at code 0 and slow_hot, and
+   2.5 pF gave 58.3°. Cm2 is 1 pF (71.8° on the schematic) for 0.3 dB less
+   gain margin. A 2.6 kΩ nulling resistor added 3° and cost another 0.3 dB,
+   so it stays at 1.3 kΩ.
+
+Stage-1 common-mode sense at 0.5 µA
+   Halving the sense current halved the triode sense voltage to about
+   0.05 V, so a 1.3 mV difference of vgs between xs1a and xs1b became 2 % of
+   the sense current. V1 read 16 mV below its window centre at fast_hot and
+   28.8 mV below in 5 seeds. The reference and sense are back at 1 µA.
+
+Tail mirror and follower at 1 µA
+   With xs1n and the follower's sink at 1 µA the tail-mirror loop read
+   45.1° at slow_hot (Tian break at the gate of xs1f on a scratch copy of
+   the schematic), because the follower's pole at the large tail gate came
+   down, and two of ten seeds put V1 16 mV and 17 mV below its window centre
+   at fast_hot. Retuning xcs1x between 1.5 pF and 3.5 pF did not help. Both
+   are back at 2 µA, which gives 53.5° at slow_hot.
+
+Systematic V1 offset at fast_hot
+   With every ratio of the stage-1 common-mode loop nominal, V1 still sat
+   8 mV below its window centre at fast_hot, and the extracted core spread
+   it to -17.0 mV over ten seeds. One percent of width between the triode
+   references and senses moves V1 by about 4 mV, so the references are
+   0.61 µm against the senses' 0.6 µm. V1 then reads -1.3 mV nominal and
+   -11.3 mV to +6.0 mV over the seeds at fast_hot (headroom bench, extracted
+   core, commit 816a0dd).
+
+Class-AB sinks above their ratio
+   The quasi-floating sinks drawn at ten times their 0.5 µA diode carried
+   12 to 14.5 times its current (6.8 µA a side at tt), because their drains
+   sit 0.2 V to 0.4 V above the diode's, which cost about 4 µW. They are
+   eight times the diode, 5.4 µA a side at tt, for 1 dB less gain margin.
+
+Model
+-----
+
+A model without A0 at 20 kHz
+   The model's gain at 20 kHz was expected to show a model without the
+   op-amp's finite gain, because the loop gain is low there. A0 only scales
+   the closed-loop gain, so dropping it moved the dc and the 20 kHz gain at
+   code 82 alike by about 0.015 dB, and model_bandwidth even improved
+   (0.0394 dB to 0.024 dB at tt). The row model_loop_gain now compares the
+   model's finite-gain term at dc with the transistors'.
+
+Layout of the redrawn core
+--------------------------
+
+Cm2 leads shorted onto Cm1
+   A Cm2 top-plate lead ran at the x of the bottom-plate lead of the Cm1
+   unit below it, and its via stack's Metal5 pad landed on that lead, which
+   joined vop to z1p (LVS). Cm2's leads now sit further out than Cm1's.
+
+Open top plates on 25.8 µm MIM units
+   The kit insets TopMetal1 by 0.3 µm on these units, while the 36.5 µm
+   units overhang by 0.02 µm, so leads drawn from the MIM edge missed the
+   plate. The leads now start inside the plate.
+
+One-sided couplings in the first redraw
+   With all gates of the triode row below it, vwin coupled 10.9 fF to v1n
+   against 0.4 fF to v1p, and track levels not centred on the fingers gave
+   vip and v1n 1.34 fF more than their mirror. The triode row is gated from
+   both sides with its drain tracks above and below, and the track levels
+   are centred.
+
+Finger splits written into the layout script
+   The script takes sizes from the schematic but splits some devices into
+   a fixed number of fingers a side for symmetry. Resizing xs1ref, xs1m and
+   xs1rep left the layout with the old widths, and extraction stopped on
+   the LVS mismatch. The splits were changed with the devices.
