@@ -198,7 +198,9 @@ Review of the layout and model plans
        rerun that bench at four corners, about 28 CPU-minutes more.
      - medium
      - The law figure comes from its own command bench ``model_law`` (the
-       string at the corner and Icarus, 4 s a corner) with the row
+       string and the core's parameters at the corner and Icarus, 4 s a
+       corner when it was built and about 10 s since it derives A_0 and vcm
+       at its own corner) with the row
        ``model_law`` (0.5 dB), and the fault ``base_segment_length_model``
        aims at it. The model bench as built takes 54 s a corner (CI run of
        cb77d5e), well under the case's estimate, so aiming the fault there
@@ -318,3 +320,104 @@ row of the specification.
      - low
      - The README's column is named "Worst at tt".
      - tools/results_table.py.
+
+
+Review of the drawn core, the model and the plan for noise per microwatt
+------------------------------------------------------------------------
+
+A reading of the drawn core's layout scripts and its extracted netlist
+(coupling capacitance summed per net pair against the mirrored pair), of the
+model's data path, and of the plan to rework the op-amp for less power and
+less noise. The figures below come from the extracted core of commit 816a0dd
+unless a run is named. The cases B1 to B3 and B5 of the same review concern
+the gain control, which is not built yet (see ``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - In the ibn row the tracks ran vss, vop, tc, ibn, t2, von, so vop
+       coupled 14.9 fF to tc and von 19.2 fF to t2 with nothing mirrored,
+       and ibn, cmd and cmr coupled to one side of v2. The extracted core's
+       nominal supply rejection was 62.3 dB against 180 dB on the schematic.
+     - high
+     - The op-amp is redrawn as two mirror images about a central channel.
+       Every row is its own image with the p and n nets swapped, and every
+       track runs the whole row.
+     - row ``psrr_nominal`` (90 dB or more at tt without mismatch; 104.3 dB
+       with ``signoff sim`` of the psrr bench); the coupling table in the
+       records (largest mirrored difference 0.99 fF, on vop and von to vss).
+   * - L2
+     - The output sinks and stage 3 sat beside the input pairs with a
+       one-sided tap strip, von ran 170 µm beside sn, and vip coupled
+       13.5 fF to sn against 5.7 fF for vin.
+     - high
+     - Each input pair has a guard ring. The outputs, v2 and the sink gates
+       stay above the pairs, sn and sp, with the capacitor arrays between.
+     - rows ``psrr_nominal``, ``gain_margin`` and ``phase_margin``; the
+       coupling table.
+   * - L3
+     - The output trunks were 433 µm (vop) and 346 µm (von) long, and all
+       p-side Miller units sat in one row, so v1n coupled 5.2 fF to v2n
+       against 0.2 fF for v1p to v2p.
+     - medium
+     - The Miller, coupling and feedforward capacitors are mirrored arrays
+       about a common centre (the two Cm1 centroids differ by a seventh of
+       a column), and the outputs are mirror images.
+     - the coupling table; row ``psrr_nominal``.
+   * - L4
+     - Stage 2, stage 3, the output sinks and the stage-1 common-mode triode
+       devices were not interdigitated, so gradients would turn into offset
+       and V1 error.
+     - medium
+     - Interdigitated rows with end dummies, mirrored about the channel;
+       the triode row is reference, sense, sense, reference.
+     - row ``v1_window_mismatch`` (-11.3 mV to +7.3 mV over ten seeds at
+       slow_cold and fast_hot); the offset record.
+   * - L5.1
+     - Both sides of ``model_gain`` use the same string netlist, so only the
+       op-amp's finite-gain term is compared (0.015 dB at code 82). A copy of
+       the model without A_0 read 0.0145 dB on ``model_gain`` and 0.024 dB on
+       ``model_bandwidth`` at tt, because A_0 moves the 20 kHz gain by the
+       same 0.015 dB.
+     - low to medium
+     - Row ``model_loop_gain``: the model's fall below the string's ratio at
+       code 82 and dc, from the pins, within 25 % of the transistors' fall.
+       The planted fault ``model_no_a0`` (the A_0 term removed) aims at it.
+       The datasheet's model section says what ``model_gain`` can and cannot
+       see. No limit was changed.
+     - row ``model_loop_gain`` (3.8 % to 6.5 % over the four corners before
+       the op-amp's rework, -100 % with the fault at slow_cold, commit
+       1ef1862); the faults check of the sign-off run.
+   * - L5.2
+     - ``model_law`` read A_0 and vcm from the tt parameter file at every
+       corner.
+     - low
+     - The gain-law bench derives its parameter file from the string and the
+       core at its corner, as the model bench does.
+     - row ``model_law``; the fault ``base_segment_length_model``.
+   * - B4
+     - A droop of 0.1 dB at 20 kHz and code 82 would need a gain-bandwidth
+       of 51 MHz, thirteen times that of the first design, with gm1 fixed by
+       the noise.
+     - medium
+     - The target is at most 0.3 dB at 10 kHz. The first design read
+       0.373 dB at tt and 0.538 dB at slow_hot (extracted core of 9017420),
+       so Cm1 went from 12 pF to 7 pF and Cm2 from 2 pF to 1 pF.
+     - row ``droop_10k`` (0.106 dB to 0.236 dB over the four corners).
+   * - B, gm3
+     - With a class-AB stage 3 near 5 µA a side gm3 is 260 µS to 390 µS, not
+       the 400 µS of the class-A stage, which alone would cost about 2 dB of
+       gain margin. The larger pairs lower the feedback factor at high
+       frequency and buy part of it back.
+     - checked
+     - The sinks take v2 through a 1 pF MIM (quasi-floating gate), so both
+       output devices give gm3 above about 50 kHz. The gain margin was
+       measured with the real gm3 at every corner.
+     - row ``gain_margin`` (7.34 dB at slow_cold, 9.55 dB at fast_hot).
