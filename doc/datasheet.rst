@@ -20,9 +20,13 @@ to 82 the low-noise range (20 dB to 40 dB, where R_in is 10 kΩ and R_out is
 The op-amp has three fully differential stages with nested Miller
 compensation. Its first stage is a current-reuse complementary pair: a pMOS
 and an nMOS differential pair are stacked on one bias current and both take
-the input, so the stage gets gm_p + gm_n for that current. A small loop holds
+the input, so the stage gets gm_p + gm_n for that current, and each pair
+device has about 1,030 µm² of gate against flicker noise. A small loop holds
 the stage-1 output common mode at the centre of its window, and the output
-common mode is sensed by rppd resistors against vcm. A fixed capacitor Cf_ln
+common mode is sensed by rppd resistors against vcm. The output stage is
+class AB at about 5 µA a side: its nMOS sinks take the stage-2 signal through
+a 1 pF MIM capacitor and their bias through a high-resistance poly resistor,
+so both output devices add to gm3 where the loop's gain margin is decided. A fixed capacitor Cf_ln
 from each output to its bus, and Cf_w, which wide_range adds, hold the loop
 stable at the low gains. A self-biased reference with a start-up circuit
 feeds every stage, and the vcm reference is filtered by a low-pass below
@@ -579,11 +583,14 @@ transistors is from the extracted core with the strings as schematic.
 Layout
 ------
 
-The core measures 329.1 µm by 654.6 µm (215,440 µm²), most of it MIM and
+The core measures 322.8 µm by 757.4 µm (244,450 µm²), most of it MIM and
 high-resistance poly. The op-amp is placed on top, the bias reference and the
 vcm reference below it, and a routing channel on the left joins them. The
-input pairs are drawn as common-centroid rows (A B B A A B B A) with end
-dummies. The strings are not drawn yet.
+op-amp is drawn as two mirror images about a central channel, so that every
+net couples to its neighbours as its partner does. The input pairs are drawn
+as common-centroid rows (A B B A A B B A) with end dummies, each in a guard
+ring, and the Miller capacitors as mirrored arrays about a common centre. The
+strings are not drawn yet.
 
 .. figure:: necora_core_layout.png
    :width: 40%

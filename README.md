@@ -115,7 +115,7 @@ bias reference (`layout/necora_bias.py`) and the vcm reference
 the primitives of `layout/draw.py`. The op-amp script reads every size, finger
 count and number of capacitor units from `ip/necora_ota.spice` (and the replica
 diodes from `ip/necora_vcm.spice`), so a resize in the schematic needs no change
-to the script. The core measures 322.8 µm by 749.8 µm (242,000 µm²).
+to the script. The core measures 322.8 µm by 757.4 µm (244,450 µm²).
 
 The op-amp is drawn about one vertical axis. A routing channel on the axis
 splits every row, and the rows are stacked from the stage-1 loop at the bottom,
