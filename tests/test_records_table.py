@@ -106,3 +106,19 @@ def test_table_replaced_between_its_markers():
     assert "old" not in result and "     - 0.1 V" in result and result.endswith("after\n")
     with pytest.raises(TableError):
         records_table.replace("no markers\n", "a", lines)
+
+
+def test_command_bench_read_from_its_header_and_log(tmp_path):
+    run = make_run(tmp_path, {}, [("headroom", "tt", 1, False), ("headroom", "slow", 4, True)])
+    for folder, text in (("tt", "margin_v = 0.05\n"), ("slow", "Error: no operating point\nmargin_v = 0.3\n")):
+        path = run / "spec" / "headroom" / folder
+        (path / "run.sp").rename(path / "header.spice")
+        (path / "command.log").write_text(text)
+    table = records_table.rows(CONFIG, run, "cmd", "abc1234")
+    assert [(row[2], row[3], row[5], row[7]) for row in table] == [("slow", "4", "0.3 V, run voided", "fail")]
+    (run / "spec" / "headroom" / "slow" / "command.log").write_text("margin_v = 0.3\n")
+    table = records_table.rows(CONFIG, run, "cmd", "abc1234")
+    assert [(row[2], row[3], row[5], row[7]) for row in table] == [("tt", "none", "0.05 V", "pass")]
+    (run / "spec" / "headroom" / "tt" / "header.spice").unlink()
+    with pytest.raises(TableError):
+        records_table.rows(CONFIG, run, "cmd", "abc1234")

@@ -45,10 +45,24 @@ def seed_of(deck):
     return int(found.group(1)) if "_mismatch" in text else None
 
 
+def deck_of(folder):
+    """The deck of a run: a plain deck's run.sp, or the header that a command bench includes."""
+    for name in ("run.sp", "header.spice"):
+        if (folder / name).exists():
+            return folder / name
+    raise TableError(f"{folder}: neither run.sp nor header.spice")
+
+
+def log_of(folder):
+    """ngspice's output of a plain deck, or the output of a command bench."""
+    command = folder / "command.log"
+    return command if command.exists() and not (folder / "run.log").exists() else folder / "run.log"
+
+
 def printed(folder):
     """Every 'name = number' line of a run's deck and script output."""
     figures = {}
-    for log in ("run.log", "post.log"):
+    for log in (log_of(folder).name, "post.log"):
         path = folder / log
         if not path.exists():
             continue
@@ -64,7 +78,7 @@ def printed(folder):
 
 def voided(folder):
     """True when ngspice reported an error, which voids the run."""
-    path = folder / "run.log"
+    path = log_of(folder)
     return not path.exists() or any(line.startswith("Error") for line in path.read_text(errors="replace").splitlines())
 
 
@@ -138,7 +152,7 @@ def rows(config, run, command, commit, recorded=()):
                             for folder in sorted(path for path in bench.iterdir() if path.is_dir())]
 
     def seed_text(folder):
-        seed = seed_of(folder / "run.sp")
+        seed = seed_of(deck_of(folder))
         return "none" if seed is None else str(seed)
 
     out = []
