@@ -93,3 +93,13 @@ def test_readme_typical_is_the_worst_at_tt(tmp_path, order):
     typical = results_table.typical_values(run / "spec" / "values.csv")
     lines = results_table.render(results_table.read_table(run / "spec" / "table.md"), ROWS, typical, "extracted")
     assert lines[2].split(" | ")[2] == "58"
+
+
+def test_row_not_measured_names_no_netlist(tmp_path):
+    run = write_run(tmp_path, [("noise", "tt", 3.0)], [("noise text", "at most 4")])
+    table = (run / "spec" / "table.md").read_text() + "| model text | at most 0.1 |  | dB |  |  |  | not measured |\n"
+    (run / "spec" / "table.md").write_text(table)
+    typical = results_table.typical_values(run / "spec" / "values.csv")
+    lines = results_table.render(results_table.read_table(run / "spec" / "table.md"), ROWS, typical, "extracted")
+    assert lines[2].split(" | ")[6] == "extracted"
+    assert lines[3].split(" | ")[6] == "none"

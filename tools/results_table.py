@@ -62,7 +62,7 @@ def typical_values(path):
 # rows of the model's benches come from the model, compared with what the netlist gives
 MODEL_SOURCES = {
     "model": "model against the extracted core, schematic strings",
-    "model_law": "model with the schematic string",
+    "model_law": "model with the schematic string and the extracted core's parameters",
 }
 
 
@@ -86,8 +86,9 @@ def render(table, rows, typical, netlist):
             shown = f"{worst_typical:.4g}"
         else:
             shown = "n/a"
+        source = source_of(spec, netlist) if line["Worst"] else "none"
         out.append(f"| {name} | {line['Limit']} | {shown} | {line['Worst']} | {line['Where']} | {line['Unit']} "
-                   f"| {source_of(spec, netlist)} | {line['Status']} |")
+                   f"| {source} | {line['Status']} |")
     return out
 
 
