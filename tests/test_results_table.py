@@ -103,3 +103,16 @@ def test_row_not_measured_names_no_netlist(tmp_path):
     lines = results_table.render(results_table.read_table(run / "spec" / "table.md"), ROWS, typical, "extracted")
     assert lines[2].split(" | ")[6] == "extracted"
     assert lines[3].split(" | ")[6] == "none"
+
+
+def test_row_without_a_value_passes_only_when_pending(tmp_path):
+    run = write_run(tmp_path, [("noise", "tt", 3.2)], [("noise text", "at most 4"), ("model text", "at most 0.1")])
+    table = results_table.read_table(run / "spec" / "table.md")
+    values = results_table.all_values(run / "spec" / "values.csv")
+    pending = tmp_path / "pending"
+    pending.write_text("necora:spec:model_gain   not built yet\nnecora_agc   the logic\n")
+    lines = results_table.characteristics(table, ROWS, values, "x", results_table.pending_rows(pending))
+    assert lines[-1] == "Rows of parts not built yet, open in ``signoff/pending``: ``model_gain``."
+    pending.write_text("necora:spec:noise   another row\n")
+    with pytest.raises(TableError):
+        results_table.characteristics(table, ROWS, values, "x", results_table.pending_rows(pending))

@@ -120,8 +120,22 @@ def typical_of(spec, points):
     return float(statistics.median(at_typical))
 
 
-def characteristics(table, rows, values, netlist):
-    """List-table lines: each row's least, typical and greatest value over corners and seeds."""
+def pending_rows(path):
+    """Names of the rows that signoff/pending lists as open (keys NAME:spec:ROW)."""
+    names = set()
+    for line in path.read_text().splitlines():
+        key = line.split()[0] if line.split() else ""
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "spec":
+            names.add(parts[2])
+    return names
+
+
+def characteristics(table, rows, values, netlist, pending=frozenset()):
+    """List-table lines: each row's least, typical and greatest value over corners and seeds.
+
+    A row without a value fails, unless signoff/pending lists it as open; such rows are named
+    after the table."""
     out = [
         ".. list-table::",
         "   :header-rows: 1",
@@ -136,11 +150,15 @@ def characteristics(table, rows, values, netlist):
         "     - Netlist",
         "     - Status",
     ]
+    open_rows = []
     for line in table:
         spec = rows.get(line["Row"])
         if spec is None:
             raise TableError(f"no row of the configuration has the text {line['Row']!r}")
         points = values.get(spec["name"], [])
+        if not points and spec["name"] in pending:
+            open_rows.append(f"``{spec['name']}``")
+            continue
         if not points:
             raise TableError(f"row {spec['name']}: no value in the run")
         numbers = [value for _, value in points]
@@ -151,6 +169,8 @@ def characteristics(table, rows, values, netlist):
         out.append(f"   * - {line['Row']}")
         for cell in [f"``{spec['name']}``"] + cells + [line["Limit"], line["Unit"], source, status]:
             out.append(f"     - {cell}" if cell else "     -")
+    if open_rows:
+        out += ["", "Rows of parts not built yet, open in ``signoff/pending``: " + ", ".join(open_rows) + "."]
     return out
 
 
@@ -213,7 +233,9 @@ def main():
         begin, end = RST_BEGIN.format(section=args.section), RST_END.format(section=args.section)
         table = read_table(args.run / "spec" / "table.md")
         values = all_values(args.run / "spec" / "values.csv")
-        lines = [begin, "", args.label, ""] + characteristics(table, rows_of(args.config), values, args.netlist) + ["", end]
+        pending = pending_rows(args.config.parent / "pending")
+        lines = [begin, "", args.label, ""] + characteristics(table, rows_of(args.config), values, args.netlist,
+                                                             pending) + ["", end]
     elif args.times:
         lines = [begin, "", args.label, ""] + render_times(run_times(args.run)) + ["", end]
     else:
