@@ -707,7 +707,7 @@ one string, op-amp gain A_0 and gain-bandwidth product GBW, the model computes:
      - 1, 1
      - noise seed and switch
    * - ``psrr_db``
-     - 57.3 dB
+     - 64.9 dB
      - differential supply rejection
    * - ``offset_v``
      - 0
@@ -727,15 +727,17 @@ in the same way at each corner and reads nothing from the tt file.
 
 The differential supply coupling is set by asymmetry. On the schematic it
 comes only from mismatch, and the psrr testbench at tt without mismatch reads
-180.1 dB. On the extracted core the drawn core's own asymmetry gives 62.3 dB
-at tt without mismatch (both ``signoff sim`` runs of commit 63aac7b), and the
-16 tt seeds give 57.7 dB to 64.9 dB. ``psrr_db`` is therefore not fitted from
-a nominal run. Its default is the worst sample of the psrr row, 57.3 dB at
-slow_hot sample 14 in the CI runs of 00dd83a and cb77d5e, and a top-level run
-can set it. The model's coupling is flat in frequency above its 20 Hz supply
+180.1 dB (``signoff sim`` of commit 63aac7b). The core as first drawn added an
+asymmetry of its own that gave 62.3 dB at tt without mismatch; the redrawn
+core, whose two halves are mirror images, gives 104.3 dB (row
+``psrr_nominal``, CI run of 816a0dd), and the 16 tt seeds give 65.7 dB to
+82.9 dB. ``psrr_db`` is therefore not fitted from a nominal run. Its default
+is the worst sample of the psrr row, 64.9 dB at slow_hot sample 7 in the CI
+run of 816a0dd, and a top-level run can set it. The model's coupling is flat in frequency above its 20 Hz supply
 average, below which it falls (7 dB less at 10 Hz). Over the 16 tt seeds the
-transistors' rejection at 10 kHz and above lies between 36.6 dB (10 MHz) and
-about 65 dB, and at 10 Hz between 49.8 dB and 89.8 dB (supply-rejection plot),
+transistors' rejection at 10 kHz and above lies between 34.0 dB (5 MHz) and
+about 83 dB, and at 10 Hz between 52.2 dB and 78.0 dB (supply-rejection plot,
+CI run of 816a0dd),
 so a run that studies ripple far from 10 kHz should set ``psrr_db`` from that
 plot.
 

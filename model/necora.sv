@@ -6,8 +6,8 @@ module necora #(
   parameter real time_step_s = 100e-9,
   parameter integer seed = 1,
   parameter bit noise_on = 1,
-  // worst sample of the psrr row in the sign-off run of commit 00dd83a (slow_hot, sample 14)
-  parameter real psrr_db = 57.3,
+  // worst sample of the psrr row in the sign-off run of commit 816a0dd (slow_hot, sample 7)
+  parameter real psrr_db = 64.9,
   // untrimmed input offset, zero unless a run sets it
   parameter real offset_v = 0.0,
   // output swing of the transistors at tt, code 0 overdriven (model_bad_inputs testbench)
