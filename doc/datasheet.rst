@@ -70,7 +70,7 @@ Pins
    * - inp, inn
      - analog in
      - differential input, common mode held at vcm by the driving stage
-       within vcm - 100 mV and vcm + 150 mV, differential dc at most ±2 mV
+       within vcm - 100 mV and vcm + 100 mV, differential dc at most ±2 mV
    * - outp, outn
      - analog out
      - common mode vcm, 0.8 Vpp differential full scale, 2 pF sampling load
@@ -126,7 +126,7 @@ records.
    * - input common mode, from vcm
      - -100
      - 0
-     - +150
+     - +100
      - mV
    * - input differential dc
      - -2
@@ -151,7 +151,7 @@ records.
 
 The input common-mode range is the one where the gain error stays within
 0.1 dB and THD within -74 dB at tt and fast_hot (the input common-mode sweep
-of the records, on the extracted core of 785344d).
+of the records, on the extracted core of 38fcc5a).
 
 The corners are tt (tt, 1.2 V, 27 °C), slow_cold (ss, 1.14 V, 0 °C, wcs
 resistors and capacitors), slow_hot (ss, 1.14 V, 70 °C, wcs) and fast_hot

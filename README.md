@@ -194,7 +194,7 @@ when signoff or the kit is absent.
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.2 V rail and ground |
-| inp, inn | analog in | differential input; common mode held at vcm by the driving stage, within vcm - 100 mV and vcm + 150 mV; differential dc at most ±2 mV |
+| inp, inn | analog in | differential input; common mode held at vcm by the driving stage, within vcm - 100 mV and vcm + 100 mV; differential dc at most ±2 mV |
 | outp, outn | analog out | common mode vcm, 0.8 Vpp differential full scale, 2 pF sampling load per side |
 | vcm | analog out | common-mode reference, low-pass filtered; drives MOS gates only |
 | sel0 to sel82 | digital in | one select per tap, active high, exactly one high, shared by both sides |
