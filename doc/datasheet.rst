@@ -463,7 +463,7 @@ Untrimmed offset
 ----------------
 
 The offset is not trimmed. Referred to the input, it was measured over 10
-mismatch seeds at tt on the extracted core (offset record of commit 97639f2).
+mismatch seeds at tt on the extracted core (offset record of commit 38fcc5a).
 
 .. list-table::
    :header-rows: 1
@@ -473,18 +473,18 @@ mismatch seeds at tt on the extracted core (offset record of commit 97639f2).
      - Sigma (µV)
      - Output dc, least and greatest over the seeds (mV)
    * - 82
-     - 52.7
-     - 111.8
-     - -19.5 to 9.4
+     - -44.0
+     - 87.4
+     - -10.7 to 14.4
    * - 0
-     - 110.0
-     - 236.7
-     - -0.375 to 0.179
+     - -91.5
+     - 186.0
+     - -0.205 to 0.277
 
 The offset comes from the op-amp and reaches the output through the noise
-gain 1 + G_k. Referred to the op-amp inputs it has a sigma of about 111 µV
-at every code, which appears at the amplifier input as about 112 µV at
-code 82 and 237 µV at code 0.
+gain 1 + G_k. Referred to the op-amp inputs it has a sigma of about 87 µV
+at every code, which appears at the amplifier input as about 87 µV at
+code 82 and 186 µV at code 0.
 
 Output dc step at a code change
 -------------------------------
@@ -495,7 +495,7 @@ the code steps from k to k+1. The op-amp's offset adds a step of the same
 form, because an op-amp offset V_os gives the output dc V_os (1 + G_k), which
 also steps by V_os (G_k+1 - G_k). The steps below
 use the nominal gains, with 2 mV of input dc, and with 2 mV plus the mean and
-three sigma of the offset (0.38 mV at the op-amp inputs).
+three sigma of the offset (0.30 mV at the op-amp inputs).
 
 .. list-table::
    :header-rows: 1
@@ -504,32 +504,32 @@ three sigma of the offset (0.38 mV at the op-amp inputs).
      - Range
      - G_k+1 - G_k
      - Step at 2 mV (mV)
-     - Step at 2.38 mV (mV)
+     - Step at 2.30 mV (mV)
    * - 0 to 1
      - wide
      - 0.053
      - 0.11
-     - 0.13
+     - 0.12
    * - 40 to 41
      - wide (largest step there)
      - 0.528
      - 1.06
-     - 1.26
+     - 1.21
    * - 41 to 42
      - wide to low-noise
      - 0.559
      - 1.12
-     - 1.33
+     - 1.29
    * - 61 to 62
      - low-noise
      - 1.77
      - 3.54
-     - 4.22
+     - 4.07
    * - 81 to 82
      - low-noise (largest step)
      - 5.59
      - 11.2
-     - 13.3
+     - 12.9
 
 The step is a dc jump at the output with the closed loop's settling. An
 automatic gain control that changes the code while audio is present must
@@ -747,7 +747,7 @@ model is within 0.1 dB up to 1 kHz, 5.4 dB too loud at 10 kHz (-43.4 dB
 against -48.8 dB) and 12 dB too quiet at 100 kHz, where the transistors' vcm
 ripple levels out near -51 dB.
 Supply ripple on vcm above 1 kHz is therefore not modelled. The offset is zero by
-default. The records give its spread (sigma 112 µV at code 82 at the input,
+default. The records give its spread (sigma 87 µV at code 82 at the input,
 see Untrimmed offset).
 
 The model prints a warning and follows the transistors for a select word that
