@@ -43,13 +43,13 @@ xs1rep s1x vcm s1nd vss sg13_lv_nmos w=74.68u l=4.6u ng=4    $ pair length and c
 xs1n s1nd cmo1 vss vss sg13_lv_nmos w=8u l=8u ng=2           $ 2 uA, a sixth of the tail
 xs1f vdd s1x cmo1 vss sg13_lv_nmos w=2u l=2u ng=1            $ vgs keeps xs1rep saturated at fast_hot
 xs1fb cmo1 ibn vss vss sg13_lv_nmos w=8u l=4u ng=2           $ 2 uA, drives the tail gate
-xcs1x s1x vss cap_cmim w=41u l=41u                           $ 2.5 pF, 52 to 57 deg in the local loop
+xcs1x s1x vss cap_cmim w=41u l=41u                           $ 2.5 pF, 53 to 59 deg in the local loop
 
 * Cm1 is also the load that sets the stage-1 common-mode loop's crossing, so the smaller Cm1
 * left that loop at 30 deg at slow_hot. xcffp and xcffn feed v1 straight into s1x with the sign
 * of the sense path, a zero that steps past the sense, s1d and tail-mirror poles. For the
 * differential signal the two currents cancel at s1x.
-xcffp v1n s1x cap_cmim w=25.8u l=25.8u                       $ 1 pF, 71 deg at slow_hot
+xcffp v1n s1x cap_cmim w=25.8u l=25.8u                       $ 1 pF, 67 deg at slow_hot extracted
 xcffn v1p s1x cap_cmim w=25.8u l=25.8u
 
 * stage 2, crossed for a non-inverting path
