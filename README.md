@@ -130,8 +130,10 @@ bias reference (`layout/necora_bias.py`) and the vcm reference
 (`layout/necora_vcm.py`) below it. Each script draws with the kit's PCells and
 the primitives of `layout/draw.py`. The op-amp script reads every size, finger
 count and number of capacitor units from `ip/necora_ota.spice` (and the replica
-diodes from `ip/necora_vcm.spice`), so a resize in the schematic needs no change
-to the script. The core measures 322.8 µm by 757.4 µm (244,450 µm²).
+diodes from `ip/necora_vcm.spice`), so a resize that keeps each device's finger
+count needs no change to the script. A few rows split a device across the
+channel by a fixed number of fingers, and a new finger count there is split in
+the script by hand. The core measures 322.8 µm by 757.4 µm (244,450 µm²).
 
 The op-amp is drawn about one vertical axis. A routing channel on the axis
 splits every row, and the rows are stacked from the stage-1 loop at the bottom,
@@ -152,7 +154,7 @@ Metal2 shield across the whole width.
 | vcm replica diodes | one pair finger each, outside the guard ring at the end of the pair row they copy; the pMOS one in a vdd well of its own |
 | stage 2, stage 3, output sinks, stage-2 loads | two-finger units in an order that is its own mirror image, with the two centroids as close as that allows (A B B A B A A B for four units a side), dummies at the row ends |
 | stage-1 common-mode triode devices | reference, sense, sense, reference, with dummies |
-| pMOS tail | eleven rows of four fingers either side of the channel, the diode and the two other ibp references in the middle rows |
+| pMOS tail | twelve rows of four fingers either side of the channel, with the diode, xs1ref (split across the channel) and xo3ref (beside a dummy) in the middle rows |
 | Miller capacitors | Cm1 and Cm2 as equal units in two rows, each row mirrored about the channel with sides exchanged and the upper row the lower one exchanged, so Cm1 of both sides shares one centre; Cm2 beside the channel; plates on Metal4 buses in the same order below and above the array |
 | coupling, feedforward and loop capacitors | xcc3 and xcff as mirrored pairs beside xcs1x, which sits over the channel with its vss plate as a shield |
 | resistors | the sense chains as 50 rppd segments a side from the output at the outer end to ocm at the channel, the nulling and bias resistors as mirrored pairs |
