@@ -9,7 +9,8 @@ from harmonics import RecordError
 VDD = 1.2
 
 
-def record(changes=((0.5e-3, 81), (0.8e-3, 80)), step_v=0.0, stop=2.0e-3, release=0.2e-3, start_code=82):
+def record(changes=((0.5e-3, 81), (0.8e-3, 80)), step_v=0.0, stop=2.0e-3, release=0.2e-3, start_code=82,
+           frequency=5e3):
     """A 5 kHz tone whose amplitude falls 0.5 dB at each change, with a step of step_v there."""
     time = np.arange(0, stop, 0.5e-6)
     code = np.full(len(time), start_code)
@@ -20,10 +21,10 @@ def record(changes=((0.5e-3, 81), (0.8e-3, 80)), step_v=0.0, stop=2.0e-3, releas
         code[later] = value
         amplitude[later] *= 10 ** (-0.5 / 20)
         offset[later] += step_v
-    vod = amplitude * np.sin(2 * math.pi * 5e3 * time) + offset
+    vod = amplitude * np.sin(2 * math.pi * frequency * time) + offset
     hold = np.where(time < release, VDD, 0.0)
     bits = np.array([[VDD * ((value >> bit) & 1) for bit in range(6, -1, -1)] for value in code])
-    return np.column_stack([time, vod, hold, bits])
+    return np.column_stack([time, vod, np.full(len(time), frequency), hold, bits])
 
 
 def test_settling_and_final_level():
@@ -57,6 +58,18 @@ def test_largest_click_is_taken_in_either_order():
     reverse[:, 1] = second[:, 1] + np.where(second[:, 0] >= 0.8e-3, 8e-3, 0.0)
     assert agc_post.figures(reverse)["agc_click_mv"] == pytest.approx(8.0, abs=0.8)
     assert agc_post.figures(first)["agc_click_mv"] == pytest.approx(8.0, abs=0.8)
+
+
+def test_click_at_1khz_off_the_crossing():
+    # a change 90 degrees past a crossing of a 1 kHz tone, where the output steps by 0.5 dB of its peak
+    result = agc_post.figures(record(changes=((1.25e-3, 81),), frequency=1e3, stop=2.4e-3))
+    expected = 0.452 * (1 - 10 ** (-0.5 / 20)) * 1e3
+    assert result["agc_click_mv"] == pytest.approx(expected, rel=0.05)
+
+
+def test_frequency_outside_the_band_fails():
+    with pytest.raises(RecordError):
+        agc_post.figures(record(frequency=0.0))
 
 
 def test_no_change_fails():

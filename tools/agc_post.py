@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from harmonics import RecordError, read_columns  # noqa: E402
 
-COLUMNS = 10
+COLUMNS = 11
 BITS = 7
 
 # the step at a change: the tone fitted over half a period before it and after it (leaving out
@@ -41,8 +41,11 @@ def tone_at(time, signal, start, stop, frequency, at):
 
 
 def figures(record):
-    time, vod, hold = record[:, 0], record[:, 1], record[:, 2]
-    code = codes(record[:, 3:3 + BITS])
+    time, vod, hold = record[:, 0], record[:, 1], record[:, 3]
+    frequency = float(np.median(record[:, 2]))
+    if not 10.0 <= frequency <= 20e3:
+        raise RecordError(f"tone frequency {frequency:g} Hz outside the audio band")
+    code = codes(record[:, 4:4 + BITS])
     falls = np.nonzero((hold[:-1] > 0.5 * np.max(hold)) & (hold[1:] <= 0.5 * np.max(hold)))[0]
     if len(falls) != 1:
         raise RecordError(f"hold falls {len(falls)} times, once expected")
@@ -53,8 +56,6 @@ def figures(record):
         raise RecordError("the code never changed after hold fell")
     moments = time[changes]
 
-    # hold falls at the end of the tone's first period
-    frequency = 1.0 / release
     half = 0.5 / frequency
     steps = []
     for index, moment in enumerate(moments):
