@@ -42,7 +42,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # both configurations side by side, so that the core's one-thread DRC overlaps the benches
-signoff: extracted
+signoff: extracted build/agc/agc_cosim.vvp
 	@mkdir -p build
 	signoff run $(CORE_CONFIG) > build/necora_core.signoff.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG); status=$$?; \
@@ -168,3 +168,28 @@ model-bad-inputs: $(MODEL_BUILD)/bad_inputs_tb.vvp extracted
 	status=$$?; echo $$commit > $(RECORDS)/model_bad_inputs/commit; [ $$status -eq 0 ]
 	vvp -n $< +params=$(MODEL_RECORD_PARAMS) +rsource=100 > $(RECORDS)/model_bad_inputs/model.txt
 	cat $(RECORDS)/model_bad_inputs/model.txt
+
+# the gain control's logic for the mixed-signal bench's d_cosim
+build/agc/agc_cosim.vvp: bench/agc_cosim.sv ip/necora_agc.sv
+	@mkdir -p build/agc
+	$(IVERILOG) -o $@ $^
+
+# the gain control's logic through the kit's stock OpenROAD flow, into build/agc_flow
+.PHONY: agc-flow
+agc-flow:
+	$(PYTHON) tools/agc_flow.py --work build/agc_flow
+
+.PHONY: agc-test agc-record
+
+# the gain control's self-checking bench and reset test, as the sign-off runs them
+agc-test:
+	signoff sim $(CONFIG) agc_bench
+	signoff sim $(CONFIG) agc_reset
+
+# 10 s of a speech-like record through the models at product settings, and its plot (matplotlib)
+agc-record:
+	@mkdir -p $(RECORDS)/agc
+	$(COMMIT) > $(RECORDS)/agc/commit
+	$(IVERILOG) -s agc_record_tb -o $(RECORDS)/agc/agc_record_tb.vvp model/necora.sv model/necora_detect.sv ip/necora_agc.sv model/agc_record_tb.sv
+	vvp -n $(RECORDS)/agc/agc_record_tb.vvp +record=$(RECORDS)/agc/agc_record.txt
+	$(PYTHON) tools/agc_record_plot.py $(RECORDS)/agc/agc_record.txt doc/datasheet_agc.png --label "make agc-record at $$(cat $(RECORDS)/agc/commit)"
