@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Write the bench includes that carry 83 select lines: bench/selects.inc, bench/selects_swept.inc,
-bench/dut.inc, bench/loop_dut.inc and the model bench's bench/model_core_dut.inc and
-bench/model_string_dut.inc."""
+bench/dut.inc, bench/dut_clocked.inc, bench/agc_dut.inc, bench/loop_dut.inc and the model bench's
+bench/model_core_dut.inc and bench/model_string_dut.inc."""
 
 import sys
 from pathlib import Path
@@ -43,13 +43,95 @@ def selects_swept():
     return out
 
 
-def dut():
+DETECT_PINS = "vref clk clear over under zc ready"
+
+# the chip's bandgap drives vref through 20 kOhm
+VREF = ["vvref vrefsrc 0 dc 0.5", "rvref vrefsrc vref 20k"]
+
+# clock and clear held low through 1 kOhm: each clock edge is a breakpoint of the transient
+DETECT_IDLE = [
+    "* detector idle: vref from the bandgap, clock and clear held low",
+    *VREF,
+    "rclk clk 0 1k",
+    "rclear clear 0 1k",
+]
+
+# 1.024 MHz from a standard cell on the rail, from clk_start on
+DETECT_CLOCKED = [
+    "* detector clocked at 1.024 MHz from clk_start, vref from the bandgap, clear held low",
+    *VREF,
+    "vclk clkdrv 0 pulse(0 {vdd} {clk_start} 1n 1n 487.28125n 976.5625n)",
+    "rclk clkdrv clk 1k",
+    "rclear clear 0 1k",
+]
+
+
+def dut_line():
     return [
-        HEADER,
         "xdut vdd 0 inp inn outp outn vcm wide_range",
         *wrapped([f"sel{code}" for code in range(CODES)]),
+        f"+ {DETECT_PINS}",
         "+ necora",
     ]
+
+
+def dut():
+    return [HEADER, *dut_line(), *DETECT_IDLE]
+
+
+def dut_clocked():
+    return [HEADER, *dut_line(), *DETECT_CLOCKED]
+
+
+def agc_dut():
+    """The amplifier with its gain control: the logic in d_cosim (bench/agc_cosim.sv, compiled by
+    make into build/agc), its flags read and its selects driven through 1 kOhm with 1 ns edges."""
+    selects = [f"sel{code}" for code in reversed(range(CODES))]
+    codes = [f"code{bit}" for bit in reversed(range(7))]
+    inputs = ["clk", "rst_n", "hold", "over", "under", "zc"]
+    outputs = ["clear", *codes, "wide_range", *selects]
+    out = [
+        HEADER,
+        *dut_line(),
+        *VREF,
+        "vclk clkdrv 0 pulse(0 {vdd} 0 1n 1n 487.28125n 976.5625n)",
+        "rclk clkdrv clk 1k",
+        "* flags into the logic, each loaded as a standard-cell input",
+    ]
+    for name in ("over", "under", "zc"):
+        out.append(f"c{name} {name} 0 5f")
+    drives = [name for name in outputs if not name.startswith("code")]
+    out += [
+        "aflags [" + " ".join(inputs) + "] [" + " ".join(f"d_{name}" for name in inputs) + "] agc_in",
+        ".model agc_in adc_bridge in_low={vdd / 2} in_high={vdd / 2}",
+        "alogic [" + " ".join(f"d_{name}" for name in inputs) + "]",
+        "+ [" + " ".join(f"d_{name}" for name in outputs[:9]),
+        *wrapped([f"d_{name}" for name in selects]),
+        "+ ] agc_logic",
+        ".model agc_logic d_cosim simulation=\"ivlng\" sim_args=[\"$ROOT/build/agc/agc_cosim.vvp\"]",
+        "adrives [" + " ".join(f"d_{name}" for name in outputs[:9]),
+        *wrapped([f"d_{name}" for name in selects]),
+        "+ ] [" + " ".join(f"{name}drv" if name in drives else name for name in outputs[:9]),
+        *wrapped([("sel82logic" if name == "sel82" else f"{name}drv") for name in selects]),
+        "+ ] agc_out",
+        ".model agc_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=1n t_fall=1n",
+        "* d_cosim drives nothing at the operating point, so code 82's select is also held high",
+        "* for the first 2 us, as the logic holds it in reset",
+        "vpreset preset 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)",
+        "bsel82 sel82drv 0 v = max(v(sel82logic), v(preset))",
+        "* selects, range and clear through 1 kOhm; the code is read on 1 Mohm loads",
+    ]
+    for name in drives:
+        out.append(f"r{name} {name}drv {name} 1k")
+    for name in codes:
+        out.append(f"r{name} {name} 0 1meg")
+    return out
+
+
+def detect_load():
+    """The detector on the loaded outputs, idle, as ip/necora.spice places it."""
+    return [f"xdetect vdd 0 outp outn vcm {DETECT_PINS.replace('vref clk clear', 'vref clk clear 0')} necora_detect",
+            *DETECT_IDLE]
 
 
 def loop_dut():
@@ -65,6 +147,7 @@ def loop_dut():
         "xstringn inn outn vgn vcm wide_range vdd 0",
         *wrapped(names),
         "+ necora_string",
+        *detect_load(),
     ]
 
 
@@ -80,6 +163,7 @@ def model_core_dut():
         "xstringn srcn outn busn vcm wide_range vdd 0",
         *wrapped(names),
         "+ necora_string",
+        *detect_load(),
     ]
 
 
@@ -94,7 +178,7 @@ def model_string_dut():
 
 def main(check):
     stale = []
-    for name, text in (("selects.inc", selects()), ("selects_swept.inc", selects_swept()), ("dut.inc", dut()),
+    for name, text in (("selects.inc", selects()), ("selects_swept.inc", selects_swept()), ("dut.inc", dut()), ("dut_clocked.inc", dut_clocked()), ("agc_dut.inc", agc_dut()),
                        ("loop_dut.inc", loop_dut()), ("model_core_dut.inc", model_core_dut()),
                        ("model_string_dut.inc", model_string_dut())):
         path = BENCH / name
