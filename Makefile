@@ -179,7 +179,7 @@ build/agc/agc_cosim.vvp: bench/agc_cosim.sv ip/necora_agc.sv
 agc-flow:
 	$(PYTHON) tools/agc_flow.py --work build/agc_flow
 
-.PHONY: agc-test agc-record
+.PHONY: agc-test agc-record agc-records
 
 # the gain control's self-checking bench and reset test, as the sign-off runs them
 agc-test:
@@ -193,3 +193,11 @@ agc-record:
 	$(IVERILOG) -s agc_record_tb -o $(RECORDS)/agc/agc_record_tb.vvp model/necora.sv model/necora_detect.sv ip/necora_agc.sv model/agc_record_tb.sv
 	vvp -n $(RECORDS)/agc/agc_record_tb.vvp +record=$(RECORDS)/agc/agc_record.txt
 	$(PYTHON) tools/agc_record_plot.py $(RECORDS)/agc/agc_record.txt doc/datasheet_agc.png --label "make agc-record at $$(cat $(RECORDS)/agc/commit)"
+
+# the gain-control bench with -2 mV of input dc, and with a 5 kHz tone 23 dB over the over
+# threshold at code 82 (46 codes down, across the range boundary), at tt
+agc-records: extracted build/agc/agc_cosim.vvp
+	commit=$$($(COMMIT)); signoff sim records/records.toml agc --corner tt --at offset=-2m -j 1 --out $(RECORDS)/agc_minus; \
+	status=$$?; echo $$commit > $(RECORDS)/agc_minus/commit; [ $$status -eq 0 ] || exit $$status; \
+	signoff sim records/records.toml agc --corner tt --at amplitude=45.66m --at stop=16m -j 1 --out $(RECORDS)/agc_loud; \
+	status=$$?; echo $$commit > $(RECORDS)/agc_loud/commit; exit $$status

@@ -87,9 +87,11 @@ Pins
      - high for codes 0 to 41, low for codes 42 to 82
 
 The selects and wide_range are driven by standard cells on the same rail
-(the testbenches drive them through 1 kΩ from the supply node). The IP has no
-logic, so the decoding of the gain code into sel and wide_range is done by
-the chip's digital block.
+(the testbenches drive them through 1 kΩ from the supply node). The analog IP
+has no logic of its own. The decoding of the gain code into sel and
+wide_range is done in the chip's digital block, by the gain control's logic
+necora_agc or by other logic. The pins of the gain control's level detector
+(vref, clk, clear, over, under, zc and ready) are listed under Gain control.
 
 Absolute maximum ratings
 ------------------------
@@ -568,6 +570,104 @@ follow vcm.
 Figures from the start-up testbench in the CI run of commit 3b73808. No row
 judges them. A system that powers the amplifier up must allow
 this time before it trusts the output common mode.
+
+Gain control
+------------
+
+An automatic gain control sets the code from the output level. The level
+detector necora_detect sits on the outputs as part of the IP, and the logic
+necora_agc is synthesisable SystemVerilog for the chip's digital block, which
+drives the selects and wide_range from its outputs. The logic runs on the
+detector's 1.024 MHz clock.
+
+The detector follows the highest and the lowest output since its last clear
+on each side, about vcm, so that the output dc cancels from the level (the
+output dc at code 82 reaches 0.2 V with 2 mV of input dc). over is asserted
+once half the peak-to-peak of the differential output has exceeded 0.32 V
+(2 dB below full scale), under while it stays inside 0.16 V, and zc carries
+the sign of the output about the midpoint of the held peaks, so each edge of
+zc is a zero crossing of the ac part. The thresholds are ratios of vref. The
+flags change only on the clock.
+
+The logic synchronises the flags through two flip-flops each. It steps the
+code down by one (0.5 dB) on over, at most once per attack period, and up by
+one after a release period in which under was held. Every change waits for
+the next zero crossing, or for a time-out of 26,000 clocks (25.4 ms) counted
+from the last crossing, so that tones down to 20 Hz still change at a
+crossing. The new select rises one clock before the old one falls, so the
+op-amp is never left without feedback, and wide_range follows the code at the
+same crossing. The detector's holds are cleared 16 clocks after each change,
+at the start of each release window and when hold falls, and the logic waits
+for two zc edges after a clear before it trusts the flags again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vref
+     - analog in
+     - 0.5 V from the chip's bandgap; sets the detector's thresholds and
+       bias (simulated through 20 kΩ)
+   * - clk
+     - digital in
+     - 1.024 MHz for the detector and the logic
+   * - clear
+     - digital in
+     - from necora_agc, one clock high: the detector's holds restart
+   * - over, under, zc
+     - digital out
+     - the detector's flags, to necora_agc
+   * - ready
+     - digital out
+     - high once the detector's bias is up; low while it is powered down
+
+.. list-table:: necora_agc
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk, rst_n
+     - in
+     - clock; asynchronous reset, released through two flip-flops, sets code 82
+   * - agc_en
+     - in
+     - low: the code follows code_in, one code every two clocks, make before
+       break
+   * - hold
+     - in
+     - freezes the code and every counter (driven by the chip from pd and
+       from the detector's ready)
+   * - code_in[6:0]
+     - in
+     - manual code
+   * - attack[3:0]
+     - in
+     - attack period of 64 · 2^attack clocks (62.5 µs to 2 s)
+   * - release_sel[3:0]
+     - in
+     - release period of 1024 · 2^release_sel clocks (1 ms to 32 s)
+   * - over, under, zc
+     - in
+     - the detector's flags
+   * - sel[82:0], range
+     - out
+     - the amplifier's selects and wide_range
+   * - code[6:0]
+     - out
+     - the present code
+   * - clear
+     - out
+     - to the detector
+
+The product settings are attack 5 (2 ms) and release 8 (256 ms).
+
+.. figure:: datasheet_agc.png
+
+   Code and output peak of a speech-like record through the models at the
+   product settings (``make agc-record``).
 
 Typical performance
 -------------------

@@ -330,7 +330,7 @@ A reading of the drawn core's layout scripts and its extracted netlist
 model's data path, and of the plan to rework the op-amp for less power and
 less noise. The figures below come from the extracted core of commit 816a0dd
 unless a run is named. The cases B1 to B3 and B5 of the same review concern
-the gain control, which is not built yet (see ``signoff/pending``).
+the gain control and are in the last table.
 
 .. list-table::
    :header-rows: 1
@@ -421,3 +421,101 @@ the gain control, which is not built yet (see ``signoff/pending``).
        output devices give gm3 above about 50 kHz. The gain margin was
        measured with the real gm3 at every corner.
      - row ``gain_margin`` (7.34 dB at slow_cold, 9.55 dB at fast_hot).
+
+
+Review of the plan for the gain control
+---------------------------------------
+
+The plan for the level detector and the gain control's logic was reviewed by
+reading it against the amplifier as built and working each case by hand. The
+cases B1 to B3 and B5 come from the review of the plan beyond the
+specification, C1 to C5 from the review after the op-amp's rework for noise
+per microwatt. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - At code 82, +2 mV of input dc puts 0.2 V of dc on the output. A
+       detector referred to zero fires over 8.5 dB early, under never holds
+       above code 78, and a tone smaller than the dc never crosses zero.
+     - high
+     - The detector works on the ac part only: level and midpoint come from
+       the highest and lowest output since the last clear, per side about
+       vcm, so the output dc cancels.
+     - ``agc_bench`` (+2 mV, 0 and -2 mV of input dc, each with a 3σ output
+       offset, in the models); the ``agc`` bench (+2 mV on transistors at
+       every corner) and the -2 mV record.
+   * - B2
+     - A detector clocked on every bench multiplies the time points of
+       every transient about fifteen-fold.
+     - high
+     - The clock runs only in the detector's block bench, the power bench,
+       ``thd_clocked`` and the ``agc`` bench; every other bench holds clk low
+       through 1 kΩ (``bench/dut.inc``).
+     - the run times of the CI run in the README.
+   * - B3
+     - No port of the amplifier gives a ±0.5 dB threshold: vdd spans
+       1.27 dB, vcm 1.71 dB, a bias current times a resistor about 2 dB.
+     - medium
+     - A pin vref from the chip's bandgap (0.5 V, simulated through 20 kΩ).
+       Every threshold is a resistor ratio times vref.
+     - the detector's threshold rows at every corner and over 10 seeds.
+   * - B5
+     - A 2 ms time-out from the over event makes a change 14° past the peak
+       of a 20 Hz tone, a 17 mV step.
+     - low
+     - The time-out runs from the last crossing and is 26,000 clocks
+       (25.4 ms).
+     - ``agc_bench`` (20 Hz and 50 Hz tones, changes only at a crossing or
+       the time-out).
+   * - C1
+     - The power rows read a bench that never clocks the detector.
+     - high
+     - The power bench clocks the detector for the last 256 periods of its
+       3 ms and averages the supply current over the last 128 whole
+       periods.
+     - rows ``power`` and ``power_target``.
+   * - C2
+     - .ci/run stops at once on a distribution's python, which refuses pip.
+     - medium
+     - .ci/run installs numpy and pytest from the distribution's packages
+       where pip refuses.
+     - a clean-clone run of .ci/run with the distribution's python first on
+       the path (README run-time section).
+   * - C3
+     - A slow average of the output cannot follow the gain control's own
+       steps: from a tone 3 dB over with +2 mV of dc the loop takes 13 codes
+       instead of 6 and settles 3.5 dB low.
+     - high
+     - Peak holds cleared at each change, their midpoint the reference and
+       half their difference the level, so the reference settles within one
+       period of the tone. A slow average and a dc servo were not built.
+     - ``agc_bench`` (the three input dc cases settle to the same code
+       within one step); the ``agc`` bench.
+   * - C4
+     - A zero-crossing comparator that decides every clock kicks the outputs
+       with a square wave in phase with the tone, which a sampler at a fixed
+       phase sees in full (-56 dB of THD for 1 mV).
+     - high
+     - Followers isolate the outputs from the detector, and the decisions
+       change only where the signal crosses a threshold.
+     - row ``thd_clocked`` (THD sampled at 16 phases of the detector's
+       clock, worst phase); the detector's kick by decision in its block
+       bench.
+   * - C5
+     - After power-up or a release of pd the detector's reference starts
+       blind, and with the reference off the comparators decide on noise,
+       so 2 s of pd could walk the code across its range.
+     - medium
+     - necora_agc has a hold input (from pd and from the detector's ready)
+       that freezes the code and every counter; the detector holds its flags
+       low under pd; a release of hold clears the holds.
+     - ``agc_bench`` (hold during a change and for 2 s with noise on the
+       flags); the ``agc`` bench starts at a release of hold.

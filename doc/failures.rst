@@ -350,3 +350,45 @@ Finger splits written into the layout script
    a fixed number of fingers a side for symmetry. Resizing xs1ref, xs1m and
    xs1rep left the layout with the old widths, and extraction stopped on
    the LVS mismatch. The splits were changed with the devices.
+
+Gain control
+------------
+
+A time-out that beat the crossing at 20 Hz
+   After a clear the detector's midpoint restarts from the signal, so its
+   first zc edges are not zero crossings, and two of them can lie 270°
+   apart (37.5 ms at 20 Hz, against the 25.4 ms time-out). A settling ended
+   by the time-out let the pending change go at once, off the crossing.
+   When the time-out ends the settling, it now starts again, so the change
+   still waits for a crossing (``agc_bench``, 20 Hz and 50 Hz cases).
+
+Holds cleared on a settling output
+   The first bench run made one change at the time-out with the 20 Hz tone.
+   The clear came two clocks after the old select fell, while the output
+   still moved with the dc of the 3σ offset scaled by the gain step, so zc
+   toggled just after the blind clocks and counted as a settling edge. The
+   clear now waits 16 clocks after the break.
+
+Race on agc_en in the bench
+   Inputs driven on the rising edge let the rise of agc_en be sampled
+   without opening a window, and the logic acted on a stale settled state.
+   The bench drives its inputs on falling edges, and the logic drops its
+   settled state in manual mode.
+
+Make-before-break check that passed a swap
+   The bench's check passed a version of the logic that swapped the selects
+   in one clock. At each change the old and the new select must now both be
+   high for a clock.
+
+A d_cosim vector wider than 32 bits
+   The mixed-signal bench's logic first drove no select at all, without a
+   message: ngspice's ivlng passes at most 32 bits a port and leaves a wider
+   vector at zero. bench/agc_cosim.sv gives the logic's 92 outputs in three
+   vectors of 28, 32 and 32 bits.
+
+No select at the operating point
+   d_cosim drives its outputs only once the transient runs, so the
+   operating point of the gain-control bench had no select high. The
+   op-amp then had no feedback, and with the detector on its outputs gmin
+   and source stepping failed. The bench holds code 82's select high for
+   the first 2 µs, as the logic does in reset.
