@@ -880,3 +880,18 @@ string's own ratio must lie within 25 % of the transistors' fall. In
 at slow_cold with the A_0 term removed from the model (planted fault
 ``model_no_a0``).
 
+
+The detector's model ``model/necora_detect.sv`` has the detector's pins, with
+vop, von, vcm and vref as reals. It holds the highest and lowest output of
+each side since the last clear, takes its decisions on the rising clock edge
+against 0.64 · vref and 0.32 · vref of level and shows them half a clock
+period later, and holds its flags and ready low under pd and for 4 µs after
+it. Its parameters ``over_error_db`` and ``under_error_db`` move the two
+thresholds. The gain control's self-checking testbench ``model/agc_tb.sv``
+(row ``agc_bench``) drives the amplifier's model with a tone and an input dc
+at the source, the detector's model reads the model's outputs, and
+necora_agc drives the model's selects and range pin from the detector's
+flags, clocked at 1.024 MHz with the model's time step at one clock period.
+It runs four detector models side by side (nominal, both thresholds 0.5 dB
+up, 0.5 dB down, and the window 1 dB narrower) and the model's untrimmed
+offset at 0.26 mV (3σ).
