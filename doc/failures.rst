@@ -392,3 +392,42 @@ No select at the operating point
    op-amp then had no feedback, and with the detector on its outputs gmin
    and source stepping failed. The bench holds code 82's select high for
    the first 2 µs, as the logic does in reset.
+
+Level detector
+--------------
+
+The first detector decided with clocked regenerative comparators on sampled
+peak holds, with a local clock delay chain. Its failures below led to the
+continuous-time design that is built.
+
+Simulation cost of a clocked detector
+   In the whole amplifier with the gain control's logic, 0.1 ms took 324 s
+   at tt: about 290 time points a clock period at 11 ms a point, against 35
+   points a period with nothing switching inside the detector. Each separate
+   transition in a clock period costs ngspice 10 to 20 points whatever its
+   speed, so the gain-control bench (about 2.2 ms at every corner) would have
+   taken over two hours a corner. The comparators now run in continuous time
+   and only three flip-flops switch on the clock.
+
+Clocked input pairs drew charge from the holds
+   A double-tail comparator that turned its input pairs on at each edge took
+   their gate charge from the 0.2 pF holds and moved them by 0.1 V to 0.3 V
+   at every decision. The input pairs are biased all the time.
+
+A balanced latch stopped ngspice
+   A trough comparator sees exactly equal inputs while its hold tracks, so its
+   latch stayed metastable and the run stopped on a time step too small 1 ns
+   to 2 ns after an edge. One latch device 2 % wider cured it at tt and
+   slow_cold but not at fast_hot.
+
+Clearing a hold through its follower
+   Joining a hold 0.37 V below its follower pulled the follower down 90 mV,
+   and its 46 nA pull-up left the hold 50 mV low at the end of a one-period
+   clear. The first design lifted the holds to vdd and let them track down.
+
+Holds that drift
+   A hold that was not tracking rose 19 mV in 90 µs at tt, so the level read
+   small and neither threshold tripped within 0.9 dB above it at any corner.
+   The gate leakage of a 16 µm² thin-oxide input on a 0.2 pF hold moved it by
+   0.2 mV (tt) to 1.9 mV (fast_hot) every 100 µs, and the simulation option
+   rshunt=1e12 drains about 3 mV/ms from a 0.2 pF hold at 0.6 V.
