@@ -3,7 +3,7 @@ necora gain control closing the loop from a release of hold
 .include ip/necora.spice
 * a tone 3 dB over the over threshold (0.452 V peak at the output) with +2 mV of input dc,
 * hold released once the amplifier has settled from its operating point without a select
-.param offset=2m amplitude=4.566m frequency=5k release=0.2m stop=2.4m
+.param offset=2m amplitude=4.566m frequency=5k release=0.2m stop=2.8m
 .csparam stop={stop}
 
 vsup vdd 0 {vdd}
