@@ -27,7 +27,9 @@ rsrcn srcn inn 100
 xloadp outp 0 cap_cmim w=36.5u l=36.5u
 xloadn outn 0 cap_cmim w=36.5u l=36.5u
 
-.option method=gear reltol=1e-4
+* reltol at 1e-3 takes a third fewer time points than 1e-4 here; the figures are a code sequence
+* and a level, not a distortion
+.option method=gear reltol=1e-3
 .save v(outp) v(outn) v(frequency) v(hold) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control

@@ -2,7 +2,7 @@ necora distortion at 1 kHz and 40 dB with the detector clocked
 .include ip/necora_core.spice
 .include ip/necora.spice
 .param code=82 wide=0 offset=2m
-* clocked from 1945 periods on, 0.1 ms before the analysed two periods of the tone
+* clocked from 1945 periods on, 0.1 ms before the analysed period of the tone
 .param clk_start=1.8994140625m
 
 vsup vdd 0 {vdd}
@@ -29,10 +29,10 @@ xloadn outn 0 cap_cmim w=36.5u l=36.5u
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran 0.5u 4m 0 0.5u
+tran 0.5u 3m 0 0.5u
 let vod = v(outp) - v(outn)
 wrdata thd_clocked_tran.txt vod v(clk)
-meas tran supply_current avg i(vsup) from=2m to=4m
+meas tran supply_current avg i(vsup) from=2m to=3m
 let idd_ua = -supply_current * 1e6
 print idd_ua
 .endc

@@ -9,7 +9,7 @@ from harmonics import RecordError
 CLOCK = 1.024e6
 
 
-def record(kick_v=0.0, kick_phase=(0.0, 0.1), hd3_db=-60.0, clock_swing=1.2, periods=2100):
+def record(kick_v=0.0, kick_phase=(0.0, 0.1), hd3_db=-60.0, clock_swing=1.2, periods=1100):
     points = 32
     time = np.arange(periods * points) / (CLOCK * points)
     tone = 0.4 * np.sin(2 * math.pi * 1e3 * time)
@@ -49,7 +49,7 @@ def test_clock_that_does_not_switch_fails():
 
 def test_short_record_fails():
     with pytest.raises(RecordError):
-        thd_clocked_post.figures(record(periods=1500))
+        thd_clocked_post.figures(record(periods=800))
 
 
 def test_missing_and_garbled_records_fail(tmp_path):

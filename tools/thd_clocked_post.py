@@ -14,7 +14,7 @@ from harmonics import RecordError, phasors, read_columns, thd_db  # noqa: E402
 
 FREQUENCY = 1e3
 CLOCK_HZ = 1.024e6
-CYCLES = 2
+CYCLES = 1
 HARMONICS = 10
 PHASES = 16
 
