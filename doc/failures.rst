@@ -407,7 +407,8 @@ Simulation cost of a clocked detector
    transition in a clock period costs ngspice 10 to 20 points whatever its
    speed, so the gain-control bench (about 2.2 ms at every corner) would have
    taken over two hours a corner. The comparators now run in continuous time
-   and only three flip-flops switch on the clock.
+   and only four flip-flops (over, under, zc, ready) switch on the clock:
+   5,917 points in 0.1 ms of the same bench.
 
 Clocked input pairs drew charge from the holds
    A double-tail comparator that turned its input pairs on at each edge took
@@ -431,3 +432,44 @@ Holds that drift
    The gate leakage of a 16 µm² thin-oxide input on a 0.2 pF hold moved it by
    0.2 mV (tt) to 1.9 mV (fast_hot) every 100 µs, and the simulation option
    rshunt=1e12 drains about 3 mV/ms from a 0.2 pF hold at 0.6 V.
+
+Clock buffering in the detector
+   In a 30 µs cut of the gain-control bench one NAND and one inverter on the
+   clock raised the count from 34 to 123 points a clock period, because each
+   switching node forces small steps through the 1 ns edge. The flip-flops
+   take the clk pin alone, with pMOS passes into the master and nMOS passes
+   into the slave.
+
+Slave that flipped its master
+   Slave keepers of 0.15/4 µm put about 10 fF of gate on the slave nodes, and
+   when the nMOS passes opened, charge sharing flipped the master back every
+   cycle. The slave keepers are 0.15/1 µm and the master nodes carry 10 fF.
+
+Leaking trough sink
+   A 0.6/2 µm nMOS sink at zero gate-source voltage leaked 0.11 nA out of its
+   hold at tt (0.6 mV/µs), which moved under by -5 dB. The sink's diode and
+   the sink return to a node about 0.25 V above vss, so an idle sink sees a
+   negative gate-source voltage.
+
+Hold carried by its comparator pair
+   The 8 µm² device of the hold pair carried the hold up by 4 % of the
+   follower's rise through its gate-source capacitance, about 14 mV in the
+   over tests. It is 1/2 µm now with a 0.3 pF hold, and the zc pairs are
+   short for the same reason. The small pairs are the main part of the
+   thresholds' spread under mismatch, which misses ±0.5 dB.
+
+Overshoot after a clear
+   Ending the follower's extra current together with the clear left each
+   hold 58 mV above its follower, and the hold's loop overshot by 10 mV to
+   15 mV bringing it down. The extra current lasts only while clear and clk
+   are both high.
+
+Mirror drain-voltage error at fast_hot
+   With a bias unit as its reference, the sink's copy held the hold about
+   10 mV below its follower at fast_hot (under at -0.96 dB). The reference is
+   a copy of the follower side's current.
+
+Clear through a fast gate
+   A short transmission gate for the clear dropped the follower by half the
+   step within nanoseconds and put 0.9 mV onto the output. It is two
+   0.15/4 µm devices.
