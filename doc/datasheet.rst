@@ -664,6 +664,74 @@ for two zc edges after a clear before it trusts the flags again.
 
 The product settings are attack 5 (2 ms) and release 8 (256 ms).
 
+The detector follows each output with a pMOS source follower and holds the
+follower's lowest level since the last clear on a 0.3 pF capacitor, which a
+continuous-time loop pulls down only while the follower passes below it. A
+vcm follower gives the reference. Three continuous-time comparators with two
+summed input pairs each compare the sum of both sides' distances from vcm
+with a ladder voltage (over and under), and each side's distance from its
+hold with the other's (zc). The ladder carries a current of vref over an
+rhigh resistor, so every threshold is a resistor ratio times vref. Four
+flip-flops clocked straight from clk (over, under, zc, ready) are the only
+parts that switch on the clock, which keeps the outputs quiet and the
+simulation short.
+
+.. list-table:: Detector, block testbench on the schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - Limit
+   * - over threshold (dB against 0.32 V)
+     - +0.08
+     - +0.26
+     - +0.19
+     - -0.16
+     - ±0.5
+   * - under threshold (dB against 0.16 V)
+     - +0.09
+     - +0.41
+     - +0.26
+     - -0.27
+     - ±0.5
+   * - kick at the outputs (mV)
+     - 0.66
+     - 0.43
+     - 0.51
+     - 1.15
+     - 1
+   * - power at 1.024 MHz (µW)
+     - 1.53
+     - 1.04
+     - 1.25
+     - 2.69
+     - 3
+   * - load on each output at 1 MHz (fF)
+     - 22
+     - 23.5
+     - 24.0
+     - 19.1
+     - 200
+   * - pd falling to ready (µs)
+     - 8.5
+     - 14.9
+     - 10.2
+     - 5.1
+     -
+
+Figures from ``signoff sim`` of the block testbench on the detector's
+schematic at commit 027b762, each threshold the worse of +0.2 V and -0.2 V of
+output dc. The kick at fast_hot misses its bound, and under mismatch the
+thresholds spread from -1.02 dB to +0.82 dB (under) and -0.29 dB to +0.66 dB
+(over) over ten tt seeds, so the detector's rows ``detect_kick``,
+``detect_under_mismatch`` and ``detect_over_mismatch`` stand in
+``signoff/pending``. No part of the kick follows the decisions
+(``detect_kick_decision`` reads 0 µV at every corner), because the
+comparators switch only where the signal crosses a threshold.
+
 .. figure:: datasheet_agc.png
 
    Code and output peak of a speech-like record through the models at the

@@ -504,8 +504,9 @@ per microwatt. No limit was eased.
        with a square wave in phase with the tone, which a sampler at a fixed
        phase sees in full (-56 dB of THD for 1 mV).
      - high
-     - Followers isolate the outputs from the detector, and the decisions
-       change only where the signal crosses a threshold.
+     - Source followers isolate the outputs, and the comparators run in
+       continuous time behind them, so a decision changes only where the
+       signal crosses a threshold; four flip-flops sample the decisions.
      - row ``thd_clocked`` (THD sampled at 16 phases of the detector's
        clock, worst phase); the detector's kick by decision in its block
        bench.
