@@ -64,7 +64,7 @@ records: crossings thd-mismatch cm-sweep cm-step
 COMMIT = git describe --always --dirty --abbrev=7
 
 crossings: extracted
-	commit=$$($(COMMIT)); signoff sim records/crossings.toml block_ota block_bias block_vcm block_string headroom startup -j $(JOBS) --out $(RECORDS)/crossings; \
+	commit=$$($(COMMIT)); signoff sim records/crossings.toml block_ota block_bias block_vcm block_string block_detect headroom startup -j $(JOBS) --out $(RECORDS)/crossings; \
 	status=$$?; echo $$commit > $(RECORDS)/crossings/commit; exit $$status
 
 thd-mismatch: extracted
