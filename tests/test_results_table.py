@@ -116,3 +116,11 @@ def test_row_without_a_value_passes_only_when_pending(tmp_path):
     pending.write_text("necora:spec:noise   another row\n")
     with pytest.raises(TableError):
         results_table.characteristics(table, ROWS, values, "x", results_table.pending_rows(pending))
+
+
+def test_logic_and_detector_rows_name_their_own_views():
+    import results_table
+    netlist = "extracted core, schematic strings"
+    assert results_table.source_of({"figure": "agc_flow.slack_slow_ns"}, netlist) == "logic routed by the stock flow"
+    assert results_table.source_of({"figure": "block_detect.over_db"}, netlist) == "detector schematic"
+    assert results_table.source_of({"figure": "thd_clocked.thd_db"}, netlist) == netlist

@@ -59,10 +59,15 @@ def typical_values(path):
     return values
 
 
-# rows of the model's benches come from the model, compared with what the netlist gives
+# rows of the model's benches come from the model, compared with what the netlist gives; the
+# gain control's logic benches and the detector's block bench simulate other views
 MODEL_SOURCES = {
     "model": "model against the extracted core, schematic strings",
     "model_law": "model with the schematic string and the extracted core's parameters",
+    "agc_bench": "logic with the amplifier's and the detector's models, Icarus",
+    "agc_reset": "logic, Icarus",
+    "agc_flow": "logic routed by the stock flow",
+    "block_detect": "detector schematic",
 }
 
 
