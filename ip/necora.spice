@@ -8,7 +8,6 @@
 + sel60 sel61 sel62 sel63 sel64 sel65 sel66 sel67 sel68 sel69
 + sel70 sel71 sel72 sel73 sel74 sel75 sel76 sel77 sel78 sel79
 + sel80 sel81 sel82
-+ vref clk clear over under zc ready
 
 xcore vdd vss vgn vgp outp outn vcm s1cm s1cm outp outn necora_core
 
@@ -35,9 +34,5 @@ xstringn inn outn vgn vcm wide_range vdd vss
 + sel70 sel71 sel72 sel73 sel74 sel75 sel76 sel77 sel78 sel79
 + sel80 sel81 sel82
 + necora_string
-
-* the level detector of the gain control on the outputs; its pd is held low until the
-* amplifier has a power-down pin of its own
-xdetect vdd vss outp outn vcm vref clk clear vss over under zc ready necora_detect
 
 .ends necora
