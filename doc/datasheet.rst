@@ -575,7 +575,7 @@ Gain control
 ------------
 
 An automatic gain control sets the code from the output level. The level
-detector necora_detect sits on the outputs as part of the IP, and the logic
+detector necora_detect is a block of its own on the amplifier's outputs, and the logic
 necora_agc is synthesisable SystemVerilog for the chip's digital block, which
 drives the selects and wide_range from its outputs. The logic runs on the
 detector's 1.024 MHz clock.

@@ -456,9 +456,10 @@ per microwatt. No limit was eased.
      - A detector clocked on every bench multiplies the time points of
        every transient about fifteen-fold.
      - high
-     - The clock runs only in the detector's block bench, the power bench,
-       ``thd_clocked`` and the ``agc`` bench; every other bench holds clk low
-       through 1 kΩ (``bench/dut.inc``).
+     - The detector is placed and clocked only in its block bench, the
+       power bench, ``thd_clocked`` and the ``agc`` bench. Idle on every other
+       bench it slowed the steps bench up to 17 minutes a run and stopped the
+       function bench at slow_hot, so it is not there yet (pending).
      - the run times of the CI run in the README.
    * - B3
      - No port of the amplifier gives a ±0.5 dB threshold: vdd spans

@@ -220,11 +220,11 @@ kit is absent.
 | vcm | analog out | common-mode reference, low-pass filtered; drives MOS gates only |
 | sel0 to sel82 | digital in | one select per tap, active high, exactly one high, shared by both sides |
 | wide_range | digital in | high for codes 0 to 41, low for codes 42 to 82 |
-| vref | analog in | 0.5 V from the chip's bandgap, the detector's thresholds and bias |
-| clk | digital in | 1.024 MHz for the detector (and the gain control's logic) |
-| clear | digital in | from the logic, one clock high: the detector's peak holds restart |
-| over, under, zc | digital out | the detector's flags: over 0.32 V, inside 0.16 V, sign of the ac part |
-| ready | digital out | high once the detector's bias is up |
+| vref (necora_detect) | analog in | 0.5 V from the chip's bandgap, the detector's thresholds and bias |
+| clk (necora_detect) | digital in | 1.024 MHz for the detector (and the gain control's logic) |
+| clear (necora_detect) | digital in | from the logic, one clock high: the detector's peak holds restart |
+| over, under, zc (necora_detect) | digital out | the detector's flags: over 0.32 V, inside 0.16 V, sign of the ac part |
+| ready (necora_detect) | digital out | high once the detector's bias is up |
 
 The input carries no coupling capacitor, so the driving stage must hold its
 output common mode at vcm and its differential dc within ±2 mV. At 40 dB that
