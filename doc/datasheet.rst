@@ -578,11 +578,13 @@ An automatic gain control sets the code from the output level. The level
 detector necora_detect is a block of its own on the amplifier's outputs, and the logic
 necora_agc is synthesisable SystemVerilog for the chip's digital block, which
 drives the selects and wide_range from its outputs. The logic runs on the
-detector's 1.024 MHz clock.
+detector's 1.024 MHz clock. On transistors the loop does not yet hold a
+level, because the detector's holds droop after each clear (see the note under
+the detector's table below). Its rows stand in signoff/pending.
 
 The detector follows the highest and the lowest output since its last clear
-on each side, about vcm, so that the output dc cancels from the level (the
-output dc at code 82 reaches 0.2 V with 2 mV of input dc). over is asserted
+on each side, about vcm, so that the differential output dc cancels from the
+level (the output dc at code 82 reaches 0.2 V with 2 mV of input dc). over is asserted
 once half the peak-to-peak of the differential output has exceeded 0.32 V
 (2 dB below full scale), under while it stays inside 0.16 V, and zc carries
 the sign of the output about the midpoint of the held peaks, so each edge of
@@ -731,6 +733,12 @@ thresholds spread from -1.02 dB to +0.82 dB (under) and -0.29 dB to +0.66 dB
 ``signoff/pending``. No part of the kick follows the decisions
 (``detect_kick_decision`` reads 0 µV at every corner), because the
 comparators switch only where the signal crosses a threshold.
+
+Each threshold is read within half a tone period of its clear, with the outputs'
+common mode at vcm. After a clear the holds lose charge to the gate current of
+the comparators' input devices, so the level read grows and over and under
+are not valid across an attack or release period. An output common mode above
+vcm lowers the level read by twice its offset.
 
 .. figure:: datasheet_agc.png
 
@@ -962,4 +970,6 @@ necora_agc drives the model's selects and range pin from the detector's
 flags, clocked at 1.024 MHz with the model's time step at one clock period.
 It runs four detector models side by side (nominal, both thresholds 0.5 dB
 up, 0.5 dB down, and the window 1 dB narrower) and the model's untrimmed
-offset at 0.26 mV (3σ).
+offset at 0.26 mV (3σ). Its holds keep their levels until the next clear and
+its level cancels the outputs' common mode, so a top-level run with it does not
+show the transistors' droop.

@@ -432,6 +432,13 @@ Holds that drift
    The gate leakage of a 16 µm² thin-oxide input on a 0.2 pF hold moved it by
    0.2 mV (tt) to 1.9 mV (fast_hot) every 100 µs, and the simulation option
    rshunt=1e12 drains about 3 mV/ms from a 0.2 pF hold at 0.6 V.
+   In the detector as built, most of each hold's gate current flows in the
+   over and under comparators' input devices on it (0.3/20 µm thin oxide, one
+   of each), not in the hold pair's 1/2 µm device. Each hold therefore falls
+   after a clear, and the level read grows with the time since it, so over
+   and under go wrong within an attack or release period. The block testbench
+   reads each threshold within half a tone period of its clear and did not
+   show it. Not mended yet: the loop's rows stand in signoff/pending.
 
 Clock buffering in the detector
    In a 30 µs cut of the gain-control bench one NAND and one inverter on the

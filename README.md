@@ -14,7 +14,10 @@ switches sit on the virtual-ground side and carry no signal current.
 An automatic gain control sets the code from the output level. Its level
 detector (`necora_detect`, transistors) sits on the outputs and is clocked at
 1.024 MHz, and its logic (`necora_agc`, synthesisable SystemVerilog for the
-chip's digital block) steps the code at zero crossings of the output.
+chip's digital block) steps the code at zero crossings of the output. On
+transistors the loop does not yet hold a level, because the detector's holds
+droop after each clear (see Gain control in the datasheet). Its rows stand in
+signoff/pending.
 
 The op-amp core (op-amp, bias reference and vcm reference) is drawn by klayout.db
 scripts on the kit's PCells and simulated from its extracted netlist; the gain
