@@ -30,7 +30,7 @@ xloadn outn 0 cap_cmim w=36.5u l=36.5u
 * reltol at 1e-3 takes a third fewer time points than 1e-4 here; the figures are a code sequence
 * and a level, not a distortion. With gear the run stopped on a time step too small at 0.996 ms
 * at tt (cause unrecorded, with itl4 and gmin raised too). Trapezoidal integration only moves the
-* stop, to 1.417 ms at tt and 1.422 ms at slow_cold, which stands in the pending list.
+* stop; where it now stops stands in the pending list under agc_settle.
 .option method=trap reltol=1e-3 itl4=100
 .save v(outp) v(outn) v(frequency) v(hold) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 

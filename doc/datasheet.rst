@@ -584,9 +584,9 @@ the detector's table below). Its rows stand in signoff/pending.
 
 The detector follows the highest and the lowest output since its last clear
 on each side, about vcm, so that the differential output dc cancels from the
-level (the output dc at code 82 reaches 0.2 V with 2 mV of input dc). over is asserted
-once half the peak-to-peak of the differential output has exceeded 0.32 V
-(2 dB below full scale), under while it stays inside 0.16 V, and zc carries
+level (the output dc at code 82 reaches 0.2 V with 2 mV of input dc). over is
+asserted once half the peak-to-peak of the differential output has exceeded
+0.32 V (2 dB below full scale), under while it stays inside 0.16 V, and zc carries
 the sign of the output about the midpoint of the held peaks, so each edge of
 zc is a zero crossing of the ac part. The thresholds are ratios of vref. The
 flags change only on the clock.
